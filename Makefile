@@ -2,20 +2,25 @@
 # Makefile   build, simulate and test ilium-track
 # ==============================================================================
 
-CONFIG ?= signoff/ilium_track.toml
+CONFIG      ?= signoff/ilium_track.toml
+CORE_CONFIG ?= signoff/track_hold_core.toml
 CORNER ?= tt
 
-.PHONY: all build typical test signoff check records clean
+.PHONY: all deps build typical test signoff check records crossings static clean
 
 all: build
 
 include logic/logic.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-build: cosim cells
+deps:
+	python3 -m pip install -q --no-cache-dir -r requirements.txt
+
+build: cosim cells layout
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at one corner, with its held spectrum
@@ -25,7 +30,7 @@ build: cosim cells
 # so here only a missing run output, caught by the plot, stops the target.
 SIM := build/signoff/ilium_track.sim
 
-typical: build
+typical: deps build
 	-signoff sim $(CONFIG) track_hold --corner $(CORNER) --samples 0
 	python3 scripts/plot_spectrum.py $(SIM).track_hold/spec/track_hold/$(CORNER)/track_hold.raw build/spectrum_$(CORNER).png
 
@@ -43,6 +48,16 @@ records: build
 	python3 scripts/pd_branches.py
 
 # ------------------------------------------------------------------------------
+# Records outside CI: crossings and static transfer
+# ------------------------------------------------------------------------------
+
+crossings: build
+	python3 scripts/records.py crossings
+
+static: build
+	python3 scripts/records.py static
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -51,9 +66,12 @@ test:
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 check: build
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
+	python3 scripts/layout_rules.py $(LAYOUT_GDS)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	python3 -m pytest -q tests

@@ -10,7 +10,7 @@ feedthrough: macro held open, full-scale 24.2 MHz input
 .include ../logic/wake_sequencer_cosim.spice
 
 .param vdd=1.2
-.param fin=24.21875e6 vcm=0.34 vamp=0.2
+.param fin=24.21875e6 vcm=0.24 vamp=0.2
 
 * ------------------------------------------------------------------------------
 * Supply, reference and control

@@ -9,7 +9,7 @@ fvf_loop: FVF loop gain broken at the gate of M2, track and hold
 * point holds no charge on the boost capacitor.
 
 .param vdd=1.2
-.param vin=0.34
+.param vin=0.24
 
 * ------------------------------------------------------------------------------
 * Supply, bias and static clocks
@@ -21,7 +21,7 @@ vtr   tr   0    0
 vtrb  trb  0    {vdd}
 vho   ho   0    {vdd}
 vhob  hob  0    0
-xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   ns   ps   bias
 
 * ------------------------------------------------------------------------------
 * Input, switch, hold capacitor and buffer
@@ -36,7 +36,7 @@ xch3  hold 0    cap_cmim w=12.86u l=12.86u
 xch4  hold 0    cap_cmim w=12.86u l=12.86u
 xch5  hold 0    cap_cmim w=12.86u l=12.86u
 xch6  hold 0    cap_cmim w=12.86u l=12.86u
-xbuf  vdd  0    hold out  g    g2   nb   nc   ns   ps   pdb  fvf_buffer
+xbuf  vdd  0    hold out  g    g2   nb   ns   ps   pdb  fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
@@ -57,7 +57,7 @@ foreach mode 0 1
     alter vho dc = 0
     alter vhob dc = $&vdd
   end
-  foreach level 0.14 0.34 0.54
+  foreach level 0.04 0.24 0.44
     alter vin dc = $level
     alter @iinj[acmag] = 0
     alter @vinj[acmag] = 1

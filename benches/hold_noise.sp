@@ -3,11 +3,11 @@ hold_noise: both sides in hold, buffer noise plus sampled kT/C
 * hold_noise.sp   .noise of the differential output and hold capacitances
 * ==============================================================================
 * The hold nodes take their DC level through noiseless 10 Mohm resistors. The
-* output noise is integrated from 1 MHz, because slower noise of the open
-* switch builds up over microseconds, far longer than a hold phase.
+* output noise is integrated from 12.2 kHz, the bin spacing of a 4096-point
+* record at 50 MS/s, so that every bin the ADC can resolve is counted.
 
 .param vdd=1.2
-.param vcm=0.34
+.param vcm=0.24
 
 * ------------------------------------------------------------------------------
 * Supply, bias and static clocks (hold)
@@ -19,7 +19,7 @@ vtr   tr   0    0
 vtrb  trb  0    {vdd}
 vho   ho   0    {vdd}
 vhob  hob  0    0
-xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   ns   ps   bias
 
 * ------------------------------------------------------------------------------
 * Both sides
@@ -44,8 +44,8 @@ xchn3 holdn 0   cap_cmim w=12.86u l=12.86u
 xchn4 holdn 0   cap_cmim w=12.86u l=12.86u
 xchn5 holdn 0   cap_cmim w=12.86u l=12.86u
 xchn6 holdn 0   cap_cmim w=12.86u l=12.86u
-xbufp vdd  0    holdp outp gp  gp   nb   nc   ns   ps   pdb  fvf_buffer
-xbufn vdd  0    holdn outn gn  gn   nb   nc   ns   ps   pdb  fvf_buffer
+xbufp vdd  0    holdp outp gp  gp   nb   ns   ps   pdb  fvf_buffer
+xbufn vdd  0    holdn outn gn  gn   nb   ns   ps   pdb  fvf_buffer
 xlp   outp 0    cap_cmim w=25.8u l=25.8u
 xln   outn 0    cap_cmim w=25.8u l=25.8u
 icap  0    holdp dc 0 ac 0
@@ -64,7 +64,7 @@ shell rm -f hold_noise.raw
 set appendwrite
 
 * buffer noise in hold
-noise v(outp,outn) vinp dec 20 1e6 1e10
+noise v(outp,outn) vinp dec 20 12.207e3 1e10
 setplot noise1
 write hold_noise.raw onoise_spectrum
 

@@ -1,7 +1,8 @@
 # ==============================================================================
-# post_headroom.py   least saturation margin and M1 current
+# post_headroom.py   saturation margins and the operating point
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -12,8 +13,19 @@ from ilium.pick import worst
 from ilium.bench import plots
 from ilium.raw import RawFileError
 
-DEVICES = {"m1": "xm1.nsg13_lv_pmos", "m2": "xm2.nsg13_lv_pmos", "cascode": "xmc.nsg13_lv_nmos", "sink": "xmb.nsg13_lv_nmos"}
 TRACK_FROM = 48.7e-9
+MARGIN = re.compile(r"v\(@n\.(xt?buf)\.x(\w+)\.nsg13_lv_[np]mos\[vsat\]\)")
+
+
+def devices(plot, buffer):
+    found = [match.group(2) for match in map(MARGIN.fullmatch, plot.variables) if match and match.group(1) == buffer]
+    if "m1" not in found or "m2" not in found:
+        raise RawFileError(f"headroom.raw lacks the margins of M1 and M2 in {buffer}")
+    return found
+
+
+def probe(plot, buffer, device, value):
+    return np.real(plot[f"v(@n.{buffer}.x{device}.nsg13_lv_{'p' if device.endswith(('1', '2', 'ps')) else 'n'}mos[{value}])"])
 
 
 def main():
@@ -23,12 +35,28 @@ def main():
     sweep, track = records
     tracking = track.scale >= TRACK_FROM
 
+    # Operating point at both ends of the sweep
+    output, node_y, node_g = (np.real(sweep[name]) for name in ("v(out)", "v(xbuf.y)", "v(g)"))
+    for end, index in (("bottom", 0), ("top", -1)):
+        vin = sweep.scale[index]
+        print(f"op_{end}_vin_v = {vin:.3f}")
+        print(f"op_{end}_x_v = {output[index]:.4f}")
+        print(f"op_{end}_vsg1_v = {output[index] - vin:.4f}")
+        print(f"op_{end}_y_v = {node_y[index]:.4f}")
+        print(f"op_{end}_g_v = {node_g[index]:.4f}")
+
+    # Margins of every device at nodes X, Y and G
     margins = []
-    for name, device in DEVICES.items():
-        dc = np.real(sweep[f"v(@n.xbuf.{device}[vsat])"])
-        moving = np.real(track[f"v(@n.xtbuf.{device}[vsat])"])[tracking]
-        print(f"sat_{name}_dc_mv = {1e3 * dc.min():.2f}")
-        print(f"sat_{name}_track_mv = {1e3 * moving.min():.2f}")
+    for device in devices(sweep, "xbuf"):
+        dc = probe(sweep, "xbuf", device, "vsat")
+        moving = probe(track, "xtbuf", device, "vsat")[tracking]
+        for end, index in (("bottom", 0), ("top", -1)):
+            vds = abs(probe(sweep, "xbuf", device, "vds")[index])
+            vdss = abs(probe(sweep, "xbuf", device, "vdss")[index])
+            print(f"op_{end}_{device}_vds_mv = {1e3 * vds:.1f}")
+            print(f"op_{end}_{device}_vdsat_mv = {1e3 * vdss:.1f}")
+        print(f"sat_{device}_dc_mv = {1e3 * dc.min():.2f}")
+        print(f"sat_{device}_track_mv = {1e3 * moving.min():.2f}")
         margins += [dc.min(), moving.min()]
 
     current = np.real(sweep["i(@n.xbuf.xm1.nsg13_lv_pmos[ids])"])

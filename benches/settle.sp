@@ -5,13 +5,15 @@ settle: whole macro, full-scale differential steps with a stretched hold
 * Each step lands 0.5 ns after a track phase starts, and that hold phase is
 * stretched to 62 ns. Five ordinary periods after each step give the
 * long-track reference, taken 8 ns after its hold edge like the stepped sample.
+* A 20 fC kick into OUTP at 152 ns, in an ordinary hold phase, gives the share
+* of a move of node X that reaches the floating hold node.
 
 .include ../circuits/track_hold_core.spice
 .include ../circuits/ilium_track.spice
 .include ../logic/wake_sequencer_cosim.spice
 
 .param vdd=1.2
-.param vlo=0.14 vhi=0.54
+.param vlo=0.04 vhi=0.44
 
 * ------------------------------------------------------------------------------
 * Supply, reference and control
@@ -45,6 +47,7 @@ vinp  inps 0    pwl(0 {vlo} 201n {vlo} 201.1n {vhi} 373n {vhi} 373.1n {vlo})
 vinn  inns 0    pwl(0 {vhi} 201n {vhi} 201.1n {vlo} 373n {vlo} 373.1n {vhi})
 rinp  inps inp  100
 rinn  inns inn  100
+ikick 0    outp pwl(0 0 152n 0 152.1n 50u 152.4n 50u 152.5n 0)
 
 * ------------------------------------------------------------------------------
 * Macro and SAR DAC load
@@ -54,9 +57,9 @@ xlp   outp 0    cap_cmim w=25.8u l=25.8u
 xln   outn 0    cap_cmim w=25.8u l=25.8u
 
 .control
-save v(outp) v(outn) v(clk) v(xdut.xcore.xbufp.y) v(xdut.xcore.xbufn.y) v(xdut.xcore.gp) v(xdut.xcore.gn)
+save v(outp) v(outn) v(clk) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.hp) v(xdut.xcore.hn)
 tran 20p 545n
-write settle.raw v(outp) v(outn) v(clk) v(xdut.xcore.xbufp.y) v(xdut.xcore.xbufn.y) v(xdut.xcore.gp) v(xdut.xcore.gn)
+write settle.raw v(outp) v(outn) v(clk) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.hp) v(xdut.xcore.hn)
 .endc
 
 .end

@@ -8,7 +8,7 @@ track_hold: whole macro, full-scale 24.21875 MHz at 50 MS/s
 .include ../logic/wake_sequencer_cosim.spice
 
 .param vdd=1.2
-.param fclk=50e6 fin=24.21875e6 vcm=0.34 vamp=0.2
+.param fclk=50e6 fin=24.21875e6 vcm=0.24 vamp=0.2
 
 * ------------------------------------------------------------------------------
 * Supply, reference and control

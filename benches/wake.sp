@@ -12,7 +12,7 @@ wake: PD falling just before and just after a rising CLK edge
 .include ../logic/wake_sequencer_cosim.spice
 
 .param vdd=1.2
-.param vhi=0.54 vlo=0.14
+.param vhi=0.44 vlo=0.04
 
 * ------------------------------------------------------------------------------
 * Supply, references and control

@@ -2,7 +2,7 @@
 * bias.spice   bias mirrors, shifter replica and power-down clamps
 * ==============================================================================
 
-.subckt bias VDD VSS IREF EN PDB NB NC NS PS
+.subckt bias VDD VSS IREF EN PDB NB NS PS
 
 * ------------------------------------------------------------------------------
 * Enable buffers
@@ -29,14 +29,16 @@ xm0   NS0  NB   VSS  VSS  sg13_lv_nmos w=16u  l=1u    ng=2    $ mirror unit, 1/1
 * ------------------------------------------------------------------------------
 xmrt  RT   PDI  VDD  VDD  sg13_lv_pmos w=20u  l=0.13u ng=2    $ sleep switch, mV drop at 16 uA
 xmr2  RA   RA   RT   VDD  sg13_lv_pmos w=10u  l=0.5u  ng=1    $ one M2 finger, near M2's density
-xrr1  RA   RR1  VSS  rppd w=2u l=19u b=0                      $ eight shifter units in series
-xrr2  RR1  RR2  VSS  rppd w=2u l=19u b=0
-xrr3  RR2  RR3  VSS  rppd w=2u l=19u b=0
-xrr4  RR3  RR4  VSS  rppd w=2u l=19u b=0
-xrr5  RR4  RR5  VSS  rppd w=2u l=19u b=0
-xrr6  RR5  RR6  VSS  rppd w=2u l=19u b=0
-xrr7  RR6  RR7  VSS  rppd w=2u l=19u b=0
-xrr8  RR7  RRD  VSS  rppd w=2u l=19u b=0
+* Six and a half units against a mirror ratio of eight make the shift 1.23
+* times the replica's drop, so node Y sits 70 mV to 100 mV below the
+* M1-matched diode and M1 keeps its margin at the bottom of the input range.
+xrr1  RA   RR1  VSS  rppd w=2u l=27u b=0                      $ shifter units in series
+xrr2  RR1  RR2  VSS  rppd w=2u l=27u b=0
+xrr3  RR2  RR3  VSS  rppd w=2u l=27u b=0
+xrr4  RR3  RR4  VSS  rppd w=2u l=27u b=0
+xrr5  RR4  RR5  VSS  rppd w=2u l=27u b=0
+xrr6  RR5  RR6  VSS  rppd w=2u l=27u b=0
+xrr7  RR6  RRD  VSS  rppd w=2u l=13.5u b=0                    $ half unit
 xmrd  RRD  PDB  RB   VSS  sg13_lv_nmos w=2.5u l=0.13u ng=1   $ dummy of the shifter's sleep switch, 1/8 width
 xmr0  RBD  RBD  RB   RB   sg13_lv_pmos w=130u l=0.5u  ng=13   $ M1 fingers at 1/8 of its density, own well
 xmrb  RBD  PDB  RBS  VSS  sg13_lv_nmos w=20u  l=0.13u ng=2    $ sleep switches, two in series, mV drop at 16 uA
@@ -51,10 +53,10 @@ xmxc  RX   RB   RXC  VDD  sg13_lv_pmos w=10u  l=0.5u  ng=1    $ cascode, VSD of 
 xmxs  RX   PDB  NS   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1    $ sleep switch
 xmsdc NS   NC   ZSD  VSS  sg13_lv_nmos w=6u   l=0.5u  ng=1    $ cascode at the sink cascode density
 xmsd  ZSD  NS   VSS  VSS  sg13_lv_nmos w=13u  l=1u    ng=1    $ one sink finger, 1/8 of each side's sink
-xmy   ZY   NS   VSS  VSS  sg13_lv_nmos w=13u  l=1u    ng=1    $ second copy for the source diode
-xmyc  PY   NC   ZY   VSS  sg13_lv_nmos w=6u   l=0.5u  ng=1
+xmy   ZY   NS   VSS  VSS  sg13_lv_nmos w=26u  l=1u    ng=2    $ two copies for the source diode
+xmyc  PY   NC   ZY   VSS  sg13_lv_nmos w=12u  l=0.5u  ng=2
 xmys  PS   PDB  PY   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1    $ sleep switch
-xmpsd PS   PS   VDD  VDD  sg13_lv_pmos w=16u  l=1u    ng=1    $ one source finger, 1/8 of each side's source
+xmpsd PS   PS   VDD  VDD  sg13_lv_pmos w=16u  l=2u    ng=2    $ two source fingers at twice the current, so PS settles within the wake-up
 
 * ------------------------------------------------------------------------------
 * Sleep clamps, every gate to its rail

@@ -19,6 +19,10 @@ xsample          OUT            gate      IN             VSS  sg13_lv_nmos w=40u
 * 1.2 pF, about 8 times the load it shares charge with, for 0.88 VDD of gate
 * drive at 0.48 V in and 1.14 V
 xboost           top            bottom    cap_cmim w=28.3u l=28.3u
+* The falling switch gate couples charge into the floating boost capacitor at
+* the hold edge. 0.25 pF from the bottom plate to VSS keeps that plate above
+* -0.1 V, so the pass-gate pull-down stays under 1.5 V with the input at 0.04 V.
+xbottom_cap      bottom         VSS       cap_cmim w=12.86u l=12.86u
 xcharge          top            refill    VDD            top  sg13_lv_pmos w=4u   l=0.13u ng=2  $ refills the top plate within the hold phase at ss, 125 C
 xbottom          bottom         HOLD      VSS            VSS  sg13_lv_nmos w=4u   l=0.13u ng=2  $ carries the refill current
 
@@ -48,14 +52,5 @@ xfollow_boost    bottom         gate      IN             VSS  sg13_lv_nmos w=2u 
 * ------------------------------------------------------------------------------
 xcascode         gate           VDD       discharge      VSS  sg13_lv_nmos w=12u  l=0.13u ng=4  $ protection cascode, keeps both discharge devices under 1.2 V of VDS
 xdischarge       discharge      TRACK_B   VSS            VSS  sg13_lv_nmos w=12u  l=0.13u ng=4  $ gate falls 90 % to 10 % in 40 ps at tt
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cwire_gate       gate           VSS       8f                                                $ wire estimate
-cwire_top        top            VSS       5f                                                $ wire estimate
-cwire_bottom     bottom         VSS       5f                                                $ wire estimate
-cwire_in         IN             VSS       5f                                                $ wire estimate
-cwire_out        OUT            VSS       5f                                                $ wire estimate
 
 .ends bootstrap_switch

@@ -2,7 +2,7 @@
 * track_hold_core.spice   both switches, hold capacitors and buffers
 * ==============================================================================
 
-.subckt track_hold_core VDD VSS INP INN OUTP OUTN TRACK TRACK_B HOLD HOLD_B NB NC NS PS PDB
+.subckt track_hold_core VDD VSS INP INN OUTP OUTN TRACK TRACK_B HOLD HOLD_B NB NS PS PDB
 
 * ------------------------------------------------------------------------------
 * Positive side
@@ -14,7 +14,7 @@ xchp3  HP   VSS  cap_cmim w=12.86u l=12.86u
 xchp4  HP   VSS  cap_cmim w=12.86u l=12.86u
 xchp5  HP   VSS  cap_cmim w=12.86u l=12.86u
 xchp6  HP   VSS  cap_cmim w=12.86u l=12.86u
-xbufp VDD  VSS  HP   OUTP GP   GP   NB   NC   NS   PS   PDB  fvf_buffer
+xbufp VDD  VSS  HP   OUTP GP   GP   NB   NS   PS   PDB  fvf_buffer
 
 * ------------------------------------------------------------------------------
 * Negative side
@@ -26,12 +26,6 @@ xchn3  HN   VSS  cap_cmim w=12.86u l=12.86u
 xchn4  HN   VSS  cap_cmim w=12.86u l=12.86u
 xchn5  HN   VSS  cap_cmim w=12.86u l=12.86u
 xchn6  HN   VSS  cap_cmim w=12.86u l=12.86u
-xbufn VDD  VSS  HN   OUTN GN   GN   NB   NC   NS   PS   PDB  fvf_buffer
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cwhp  HP   VSS  15f                                           $ wire estimate
-cwhn  HN   VSS  15f                                           $ wire estimate
+xbufn VDD  VSS  HN   OUTN GN   GN   NB   NS   PS   PDB  fvf_buffer
 
 .ends track_hold_core

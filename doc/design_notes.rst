@@ -21,42 +21,29 @@ with the bench and corner named beside it.
 2.1 Input common mode
 ---------------------
 
-The input common mode is 0.34 V, not the 0.28 V of the plan. The full-scale
-input of 0.8 Vpp differential is kept, so each input swings from 0.14 V to
-0.54 V.
-
-At 0.28 V the typical-corner track_hold bench gave 50.3 dB of SFDR, limited by
-the third harmonic. A DC sweep of the bias block and one buffer (run by hand,
-not kept as a bench) showed that most of it was static: at the bottom of the
-range M1 sat within 10 mV of the edge of saturation and its output resistance
-fell, so the output bent there. The static third harmonic of the differential
-output for a full-scale sine is given in the following table.
-
-============  =======  =======  =======  =======  =======  =======
-Corner        0.26 V   0.28 V   0.30 V   0.32 V   0.34 V   0.36 V
-============  =======  =======  =======  =======  =======  =======
-tt, 27 C      -55.9    -59.5    -62.4    -64.9    -66.9    -68.6
-ss, 125 C     -58.4    -61.5    -64.0    -65.9    -67.0    -67.0
-ss, -40 C     -63.7    -65.5    -66.9    -67.5    -66.9    -64.2
-ff, -40 C     -50.9    -55.4    -58.9    -61.8    -64.1    -66.0
-============  =======  =======  =======  =======  =======  =======
-
-At 0.34 V the track_hold bench gives 57.9 dB at tt. The cost is M2's margin at
-the top of the range: the headroom bench reads -17 mV for M2 at tt and
-1.14 V, where M1 keeps 86 mV. M2 in shallow triode lowers the loop gain but
-not the linearity, while M1 near triode bends the output, so the margin was
-moved to M1. The headroom row stays on the pending list.
+The input common mode is 0.24 V, so each input swings from 0.04 V to 0.44 V
+for the full scale of 0.8 Vpp differential. The first cut sat at 0.34 V, where
+M2 left saturation at the top of the range at 1.14 V (section 6.1). An NMOS
+switch conducts best near ground, and the bottom of the range is held by the
+shifter offset of section 2.2, not by the common mode.
 
 2.2 Tracking shifter
 --------------------
 
-Node Y sits at the gate-source voltage of a diode PMOS matched to M1 (own well,
-L = 0.5 um, an eighth of M1's density), so M1 keeps a drain-source margin that
-follows its own threshold. At tt and 0.34 V the DC operating point (bias block
-and one buffer, by hand) gives node Y at 0.38 V, node G at 0.73 V, M1 at
-252 uA and the shifter current at 138 uA. The headroom bench reads M1's drain
-current between 251 uA and 252.5 uA over the full input range at every corner,
-so the shifter's source and sink cancel at node Y (R10).
+Node Y follows the gate-source voltage of a diode PMOS matched to M1 (own well,
+L = 0.5 um, an eighth of M1's density). The replica string holds six and a
+half shifter units against a mirror ratio of eight, so the shift at node G is
+1.23 times the replica's drop and node Y sits below that diode's gate-source
+voltage by 0.23 times the drop. At tt and 1.14 V node G sits at 0.659 V and
+node Y at 0.283 V, so the shift is 0.375 V and node Y sits about 70 mV below
+the diode. M1 keeps 70 mV to 95 mV of drain-source margin at the bottom
+of the input range and the uncascoded sinks at node Y keep 23 mV to 240 mV
+(table in section 6.1). The shifter's source and sink are mirrored from the
+replica, so the shift follows the supply and the PMOS thresholds.
+
+M1 carries 267 uA to 304 uA over the corners (headroom bench), not the 250 uA
+of the reference, because the uncascoded sinks sit at 0.23 V to 0.37 V while
+their references sit near 0.2 V. The loop does not depend on the exact value.
 
 3 Design failures
 =================
@@ -158,6 +145,46 @@ Fix: the last full period of the input is judged, as continuous tracking.
 
 ngspice stops with "unknown parameter (*)" on a ``*`` comment at the end of an
 element line. The reasons beside devices use ``$``.
+
+3.11 Noise rose when the sink cascodes went
+-------------------------------------------
+
+Cause: without the cascodes the loop gain at node Y fell from about 40 dB to
+about 22 dB, and the hold_noise bench at fast and 125 C read 261.6 uV, over
+the 250 uV limit. A per-device .noise print of the same deck ranked M2, M1 and
+the shifter source (16 % of the power) first.
+
+Fix: the shifter source is 64 um / 2 um instead of 128 um / 1 um, with its
+bias diode to match. Its transconductance halves and the bench reads 234.8 uV
+(buffer 213.1 uV, sampled kT/C 98.8 uV).
+
+3.12 Slow shifter-source bias after wake-up
+-------------------------------------------
+
+Cause: the longer shifter source left its gate node PS on a diode of half the
+transconductance, with about 4 pF of gates on it. The held output crept by
+10 mV over 200 ns after PD fell, and the wake bench read 0.747 mV for the
+first sample at slow_cold, over the 0.4 mV limit. With uncascoded sinks a
+slow shift current moves M1's current, and so VSG1, directly.
+
+Fix: the diode has two fingers at twice the current (mirror ratio four), so
+the node is twice as fast. The wake bench reads 0.034 mV at slow_cold.
+
+3.13 Bottom plate below ground at the hold edge
+-----------------------------------------------
+
+Cause: at the lower common mode the bottom plate of the boost capacitor starts
+from 0.04 V. While the switch gate is discharged, the floating boost capacitor
+takes charge from the falling gate node and both plates drop by about 0.35 V,
+so the bottom plate reaches -0.32 V and the pass-gate pull-down sees 1.57 V
+across drain and source at fast (track_hold bench, switch_vds_max_v). A
+three times wider lift device made it worse (-0.38 V, 1.63 V), because the
+pass device then opened earlier and left both plates floating for longer.
+
+Fix: a 0.25 pF cap_cmim from the bottom plate to VSS takes up that charge.
+The track_hold bench at fast then reads 1.378 V as the largest drain-source
+voltage of the switch devices (the refill pull-up), with the SFDR unchanged
+at 59.5 dB.
 
 4 Records at the typical corner
 ===============================
@@ -270,3 +297,167 @@ hand runs saw 1.443 V at tt, -40 C and 1.26 V. Both are under 1.5 V with
 little margin. The sampling switch's gate reaches 1.59 V above its bulk,
 which is not one of the kit ratings that the design rules list but is close
 to the 1.65 V gate rating.
+
+6 Corners
+=========
+
+Unless a note says otherwise, each figure in this section comes from
+``signoff sim signoff/ilium_track.toml BENCH --corner CORNER`` on the
+schematic, run on a working copy that held the change named. Figures of the
+design as it stands come from the whole run named in section 6.5.
+
+6.1 Headroom budget (D1)
+------------------------
+
+The following table gives the operating point of one buffer at the bottom
+(0.04 V) and top (0.44 V) of the input range at 1.14 V, with the least
+VDS - VDSsat of each device at node X, node Y and node G over the DC sweep and
+the tracking period (headroom bench, schematic). The sinks at node Y are the
+Ib sink and the shifter sink, and the shifter source feeds node G.
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 tt          slow        fast        slow_cold
+=====================  ==========  ==========  ==========  ==========
+VSG1, bottom / top     474 / 467   462 / 456   453 / 446   546 / 539
+Node X, bottom / top   514 / 907   502 / 896   493 / 886   586 / 979
+Node Y, bottom / top   283 / 277   235 / 229   291 / 286   360 / 352
+Node G, bottom / top   659 / 653   667 / 661   682 / 677   587 / 579
+M1 VDS / VDSsat, bot.  230 / 155   267 / 188   202 / 131   226 / 131
+M2 VDS / VDSsat, top   233 / 161   244 / 196   254 / 137   161 / 139
+Ib sink VDS / VDSsat   277 / 138   229 / 178   286 / 111   352 / 111
+Shifter source         481 / 252   473 / 307   458 / 229   553 / 173
+Least margin, M1       76          79          70          95
+Least margin, M2       68          44          115         22
+Least margin, sinks    121         23          161         221
+Least margin, source   224         158         225         376
+=====================  ==========  ==========  ==========  ==========
+
+All values are in mV. At 1.26 V the least margin is 74 mV (tt), 28 mV (slow),
+74 mV (fast) and 90 mV (slow_cold), so the headroom row is met at both supplies
+at every corner. The window is set by M2 at slow_cold (M1's VSG is largest
+there) and by the sinks at slow (their VDSsat is largest there).
+
+6.2 Attempts on the headroom row
+--------------------------------
+
+The first cut read -24.5 mV at tt and -71.4 mV at slow_cold, both at 1.14 V.
+
+1. Common mode from 0.34 V to 0.24 V, cascodes of the Ib sink and the shifter
+   sink removed, replica string of seven units against the mirror ratio of
+   eight. Least margin 17 mV at slow and 1.26 V (M1 at the bottom), 18 mV at
+   slow_cold and 1.14 V (M2 at the top). Met at every corner, but the static
+   third harmonic of one buffer's DC sweep was -60 dB to -64 dB, because M1
+   sat within 30 mV of triode at the bottom.
+2. Six replica units: M1 kept 93 mV to 110 mV and the static third harmonic
+   fell to -67 dB to -71 dB, but the Ib sink read -4.6 mV at slow while
+   tracking.
+3. Six and a half units (the present design): least margin 22 mV (slow_cold,
+   M2) and 23 mV (slow, sinks), static third harmonic -65 dB to -68.5 dB.
+
+6.3 Attempts on settling and SFDR (D2, D3)
+------------------------------------------
+
+The first cut read 7.75 mV at tt and 13.3 mV at slow for settling, and
+57.9 dB (tt), 50.7 dB (fast), 39.0 dB (slow) and 38.4 dB (slow_cold) for SFDR.
+The settle waveform shows why: node X is still a few millivolts from its
+final value at the hold edge, and the kick bench of the settle deck reads
+0.37 for the share of a move of node X that reaches the floating hold node
+(coupling_ratio at tt, the gate capacitance of M1 of 0.76 pF against the hold
+capacitor). The error after the edge is that share divided by one less the
+share, about half of node X's error at the edge.
+
+The attempts are listed in the following table, each against the design
+before it.
+
+==  ==============================================  ===========================  ===========================
+No  Change                                          Settling (mV)                SFDR (dB)
+==  ==============================================  ===========================  ===========================
+1   common mode 0.24 V, sink cascodes removed,      not run                      55.6 tt, 51.0 fast,
+    seven-unit replica, 2.5 kohm, 4 pF                                           57.5 slow, 61.8 slow_cold
+2   cross-coupled 0.75 pF from each output to       4.43 tt                      54.4 tt, 49.3 slow_cold
+    the other hold node, 3 kohm shifter
+3   3 pF instead of 4 pF at node G (with 2)         1.18 tt                      57.0 tt, 51.5 slow_cold
+4   as 3 without the cross-coupled capacitors       1.02 tt                      57.9 tt, 63.6 slow_cold
+5   six and a half replica units, 3.5 kohm          0.46 tt, 6.42 slow,          63.4 tt, 55.7 slow,
+                                                    0.76 fast, 1.37 slow_cold    59.9 fast, 59.3 slow_cold
+6   2 pF at node G (from 5)                         2.12 tt                      not run
+7   1 pF bypass across the shifter (from 5)         2.41 tt, 1.51 slow           not run
+8   as 7 with 2 pF at node G                        2.11 tt, 1.21 slow           not run
+9   as 7 with 1 pF at node G                        1.76 tt, 1.11 slow           not run
+==  ==============================================  ===========================  ===========================
+
+Attempt 5 is the design, with the shifter source of section 3.11 (settling
+0.58 mV at tt). The cross-coupled capacitors cancel the differential share of
+node X's move but load each hold node with the other side's output, and the
+spectrum at slow_cold lost 12 dB, so they were dropped. A smaller capacitor
+at node G or a bypass across the shifter speeds the loop (phase margin above
+90 degrees with the bypass) but leaves a pole-zero doublet near R times the
+capacitance at node G, 7 ns to 14 ns, whose tail is frozen into the sample.
+
+The remaining error comes from the falling side's recovery. At slow node Y of
+the falling side swings from 0.22 V to 0.53 V and back down to 0.14 V, below
+the sink's VDSsat of 0.18 V, so the sink leaves saturation and the recovery
+stalls (settle bench at slow). Both rows stay in signoff/pending with these
+attempts and their best figures.
+
+6.4 Crossings
+-------------
+
+``make crossings`` runs the headroom, fvf_loop and settle benches once at each
+crossing that the specification's ranges allow, outside CI, through a
+generated configuration that adds these corners to signoff/ilium_track.toml.
+The following table gives the results of that run on the schematic, before
+the boost-plate capacitor of section 3.13 was added. Figures in brackets miss
+their row.
+
+=============  =======  =====  ====  ===============  ==============  ============
+Crossing       Process  VDD    Temp  Headroom (mV)    Phase margin    Settling
+                        (V)    (C)   1.14 V / 1.26 V  (deg)           (mV)
+=============  =======  =====  ====  ===============  ==============  ============
+ff_hot_low     ff       1.14   125   [-62.6 / -70.9]  86.7            [5.43]
+sf_cold_low    sf       1.14   -40   77.4 / 79.9      60.0            [1.09]
+sf_cold_high   sf       1.26   -40   77.4 / 79.9      60.0            [0.44]
+sf_hot_low     sf       1.14   125   [-27.4 / -38.2]  71.9            [5.26]
+sf_hot_high    sf       1.26   125   [-27.4 / -38.2]  75.3            [5.11]
+fs_cold_low    fs       1.14   -40   41.4 / 83.1      59.4            [1.37]
+fs_cold_high   fs       1.26   -40   41.4 / 83.1      59.5            [0.66]
+fs_hot_low     fs       1.14   125   6.3 / 0.8        67.4            [3.70]
+fs_hot_high    fs       1.26   125   6.3 / 0.8        68.0            [3.57]
+ss_low_rc      ss, bcs  1.14   125   34.0 / 46.2      66.3            [0.94]
+ff_high_rc     ff, wcs  1.26   -40   84.7 / 89.8      60.3            0.31
+=============  =======  =====  ====  ===============  ==============  ============
+
+The headroom bench sets its own supply, so each crossing shows both. The loop
+is stable at every crossing. The headroom row misses wherever the NMOS is fast
+or the PMOS is fast at 125 C: the sinks at node Y need about 0.18 V at 125 C
+whatever the process, while node Y follows the PMOS threshold down to 0.15 V
+(ff) and 0.18 V (sf). The shifter source also falls out of saturation at
+ff_hot_low and 1.26 V (-18 mV). One mend was tried: sinks and shifter source
+twice as wide, for less VDSsat. The shift grew with them and node Y fell to
+0.09 V at ff_hot_low, so the margin fell to -102 mV there, the hold noise at
+fast and 125 C rose to 256 uV, and the change was dropped. The crossing misses
+stay in signoff/pending.
+
+6.5 Static transfer (D3)
+------------------------
+
+``make static`` runs the static_transfer bench through the same generated
+configuration: the whole macro samples nine DC differential levels from
+-0.4 V to +0.4 V, each held for three clock periods, and the last held sample
+of each level gives the static transfer. A degree-5 fit of the nine levels
+gives the harmonics of a full-scale sine. The following table gives that run
+on the schematic, before the boost-plate capacitor of section 3.13.
+
+==========  ======  ==========  ==========  ==========  ==============
+Corner      Gain    INL (mV)    HD2 (dBc)   HD3 (dBc)   SFDR at bin 31
+==========  ======  ==========  ==========  ==========  ==============
+tt          0.978   0.33        -118.0      -62.5       62.9 dB
+slow_cold   0.977   0.28        -132.3      -63.6       59.5 dB
+==========  ======  ==========  ==========  ==========  ==============
+
+The SFDR column is the track_hold bench of the whole run in section 6.6. At tt
+the held spectrum is set by the static transfer, whose third harmonic is
+5 dB worse than one buffer's DC sweep (-67 dB at tt), so the input-dependent
+pedestal of the switch and its coupling through M1 add to the buffer's own
+curvature. At slow_cold the dynamic error adds about 4 dB, and at slow
+(55.1 dB) the stalled recovery of section 6.3 dominates.

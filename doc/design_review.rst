@@ -145,3 +145,161 @@ and is listed in the following table.
      - fvf_loop runs at the bottom, middle and top of the input range, in
        track and in hold, and reports the least margin.
      - fvf_loop bench.
+
+4 Review of the first cut
+=========================
+
+The first cut was read as netlists, benches and waveforms after it landed,
+and each finding names the run that showed it. The findings are listed in
+the following table with the change made and the run or row that covers it.
+Figures are on the schematic unless the extracted core is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The window at 1.14 V was too narrow at both ends: headroom read
+       -71.4 mV for M2 at slow_cold and -70.9 mV for the Ib-sink cascode at
+       slow.
+     - high
+     - Common mode 0.24 V, sink cascodes removed, replica string of six and
+       a half units against a mirror ratio of eight. Least margin 22 mV at
+       slow_cold (M2) and 23 mV at slow (sinks). Budget table in the design
+       notes, section 6.1.
+     - headroom row at both supplies and every corner, now over every device
+       at nodes X, Y and G; crossings in the design notes, section 6.4.
+   * - D2
+     - The error at the hold edge was frozen into the sample: 7.75 mV at tt
+       and 13.3 mV at slow.
+     - high
+     - Nine recorded attempts (design notes, section 6.3). The best design
+       reads 0.58 mV at tt and 6.2 mV at slow. The settle bench now prints
+       node X's error at the hold edge and the coupling ratio (0.37 at tt).
+       Not closed.
+     - settling row, pending with its best figures.
+   * - D3
+     - SFDR was set by recovery and clipping, 38.4 dB at slow_cold.
+     - high
+     - Clipping removed with D1. SFDR reads 62.9 dB at tt and 55.1 dB to
+       59.5 dB at the other corners. A static transfer run through the whole
+       macro separates the static part (design notes, section 6.5). Not
+       closed.
+     - sfdr and sfdr_mismatch rows, pending with their best figures;
+       static_transfer bench through ``make static``.
+   * - D4
+     - Hold noise was met by 0.6 uV, and only from 1 MHz up.
+     - medium
+     - The bench integrates from 12.2 kHz (fs/4096). The shifter source is
+       twice as long, which cut the buffer's noise from 242 uV to 213 uV.
+       234.9 uV at fast and 125 C.
+     - hold_noise row.
+   * - D5
+     - Phase margin was 55.6 degrees at fast.
+     - medium
+     - With 3 pF at node G and no sink cascodes the least margin is
+       59.9 degrees (slow_cold).
+     - phase_margin row; fvf_loop at the crossings.
+   * - D6
+     - Feedthrough on the schematic saw no wiring.
+     - low
+     - The stretch row is read on the extracted core.
+     - feedthrough row on the extracted core.
+
+5 Review of the corner changes
+==============================
+
+The changes of the corner work (common mode 0.24 V, sink cascodes removed,
+replica string of six and a half units, shifter of 3.5 kohm, 3 pF at node G,
+longer shifter source) changed the architecture, so the changed netlists were
+given with the specification alone to one reviewer who had no part in the
+design. The reviewer ran ngspice decks of its own at the corners and the
+crossings and reported the findings in the following table. Figures are the
+reviewer's unless the fix names a project bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ff and 125 C node Y sits at 0.14 V, so the Ib sink (-35 mV), the
+       shifter sink (-55 mV) and, at 1.26 V, the shifter source (-17 mV)
+       leave saturation, and the loop gain falls from 21 dB to 6 dB. The sf
+       crossing at 125 C misses by up to 18 mV.
+     - high
+     - None yet. The crossing run of the design notes, section 6.4, shows the
+       same misses. Wider sinks made it worse (section 6.4). A bound on node Y
+       from a VDSsat reference instead of the weak-inversion replica is the
+       next step.
+     - crossings in the design notes; listed in signoff/pending.
+   * - F2
+     - The specification asks for a cascode Ib source, and the change removed
+       the cascode. The conductance at node Y rose to 280 uS and the loop
+       gain fell from about 37 dB to 21 dB at tt.
+     - high
+     - None yet. With the cascode the window at 1.14 V closes (design notes,
+       section 6.2). Listed as a cell of the specification not built as
+       asked.
+     - signoff/pending.
+   * - F3
+     - Settling misses 0.4 mV at every corner (0.80 mV tt, 2.14 mV slow,
+       4.73 mV at ff and 125 C with the reviewer's own bench).
+     - high
+     - None beyond the attempts of the design notes, section 6.3.
+     - settling row, pending.
+   * - F4
+     - SFDR misses at slow (57.1 dB), and the third harmonic is made on the
+       hold node: node Y swings from 0.07 V to 0.51 V while the buffer
+       recovers, and M1's gate carries it into the floating hold node.
+     - high
+     - None yet. A cascode at M1's drain or a clamp on node Y, and less gate
+       capacitance against the hold capacitor, are the candidates.
+     - sfdr row, pending.
+   * - F5
+     - The uncascoded sinks mirror their references with +10 % (tt) to
+       +18 % (ss, -40 C) error, so M1 carries 287 uA to 306 uA, and the
+       reference cascodes sit in triode at 125 C.
+     - medium
+     - None yet. The headroom bench prints M1's current (267 uA to 304 uA).
+       The active current row is met at 0.93 mA.
+     - headroom bench; active_current row; listed in signoff/pending.
+   * - F6
+     - The pass-gate pull-down of the switch saw 1.506 V at ff, 125 C and
+       1.26 V, and the bottom plate went to -0.3 V at every hold edge.
+     - medium
+     - Fixed: 0.25 pF from the bottom plate to VSS (design notes,
+       section 3.13). The track_hold bench at fast reads 1.378 V.
+     - track_hold bench, switch_vds_max_v. The ff, 125 C crossing was not
+       run again with the fix.
+   * - F7
+     - At ff, 125 C the held node at the bottom of the range sits at 0.010 V
+       after the pedestal, and the open switch leaks 42 nA, about 0.2 mV of
+       droop in 7.5 ns.
+     - low
+     - None yet. A common mode nearer 0.27 V would cut it, against M2's
+       margin at slow_cold.
+     - listed in signoff/pending.
+   * - F8
+     - In sleep three paths of the switch hold one off device each (refill,
+       pass and pass-gate legs), 0.27 uA of the 1.67 uA at ff, 125 C.
+     - low
+     - Kept as an exception, because the power-down row is met with margin
+       (3.07 uA at fast and 125 C, pd_current bench).
+     - pd_current row; listed in signoff/pending.
+   * - F9
+     - With an ideal reference source the IREF pin rises 0.29 V above VDD in
+       sleep, and the 20 uA flows through the open pin switches.
+     - low
+     - No change to the circuit. The reference must have a compliance at or
+       below VDD, as every bench's source has.
+     - every bench's IREF source.

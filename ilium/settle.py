@@ -66,3 +66,21 @@ def time_constant(time, signal, start, stop) -> float:
     if not (np.isfinite(tau) and tau > 0):
         raise ValueError(f"fit gives no settling time constant (tau = {tau:.6g} s)")
     return float(tau)
+
+
+def coupling_ratio(time, node, hold_node, start, stop) -> float:
+    """Move of a floating hold node per volt of a kick at another node,
+    the least-squares slope of one against the other inside the window."""
+    time, node = checked_waveform(time, node, "node")
+    _, hold_node = checked_waveform(time, hold_node, "hold node")
+    if not stop > start:
+        raise ValueError("stop must come after start")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 8:
+        raise ValueError(f"fewer than 8 points between {start:.6g} s and {stop:.6g} s")
+
+    kick = node[window] - node[window][0]
+    moved = hold_node[window] - hold_node[window][0]
+    if np.ptp(kick) == 0:
+        raise ValueError("node does not move in the window")
+    return float(np.dot(kick, moved) / np.dot(kick, kick))

@@ -133,3 +133,38 @@ def tone_amplitude(time, signal, freq) -> float:
         columns += [np.sin(harmonic * phase), np.cos(harmonic * phase)]
     weights, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
     return float(np.hypot(weights[2], weights[3]))
+
+
+# ------------------------------------------------------------------------------
+# Static transfer
+# ------------------------------------------------------------------------------
+
+def static_distortion(inputs, outputs, amplitude, degree=5) -> dict:
+    """Harmonics of a full-scale sine taken through a polynomial fit of held
+    DC levels, and the largest departure of the levels from a straight line."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape:
+        raise ValueError("inputs and outputs must be 1-D arrays of one length")
+    if len(inputs) < degree + 2:
+        raise ValueError(f"{len(inputs)} levels cannot fit a degree-{degree} curve with a residual")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise ValueError("levels hold NaN or inf")
+    if not amplitude > 0 or amplitude > np.abs(inputs).max() * (1 + 1e-9):
+        raise ValueError(f"amplitude {amplitude} lies outside the measured levels")
+
+    line = np.polyfit(inputs, outputs, 1)
+    curve = np.polyfit(inputs, outputs, degree)
+
+    # 4096 points hold 31 cycles, so harmonics stay on their own bins
+    phase = 2 * np.pi * 31 * np.arange(4096) / 4096
+    held = np.polyval(curve, amplitude * np.sin(phase))
+    spectrum = np.abs(np.fft.rfft(held))
+    harmonics = {order: 20 * np.log10(spectrum[31 * order] / spectrum[31]) for order in (2, 3, 5)}
+    return {
+        "gain":    float(line[0]),
+        "inl_v":   float(np.abs(outputs - np.polyval(line, inputs)).max()),
+        "hd2_dbc": float(harmonics[2]),
+        "hd3_dbc": float(harmonics[3]),
+        "hd5_dbc": float(harmonics[5]),
+    }

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ilium.settle import settle_error, time_constant
+from ilium.settle import coupling_ratio, settle_error, time_constant
 
 EDGE = 2e-9
 START = 0.3
@@ -55,3 +55,25 @@ def test_bad_window_fails():
         settle_error(time, signal, EDGE, 8e-9, 8e-9)
     with pytest.raises(ValueError, match="outside the record"):
         settle_error(time, signal, EDGE, 8e-9, 70e-9)
+
+
+def kicked(ratio):
+    time = np.linspace(0.0, 2e-9, 401)
+    node = 0.7 + 0.02 * np.sin(np.pi * time / 2e-9) ** 2
+    return time, node, 0.3 + ratio * (node - 0.7)
+
+
+@pytest.mark.parametrize("ratio", [0.1, 0.33, -0.2])
+def test_coupling_ratio(ratio):
+    time, node, hold = kicked(ratio)
+    assert coupling_ratio(time, node, hold, 0.0, 2e-9) == pytest.approx(ratio, rel=1e-6)
+
+
+def test_coupling_ratio_needs_a_kick():
+    time, node, hold = kicked(0.3)
+    with pytest.raises(ValueError, match="does not move"):
+        coupling_ratio(time, np.full_like(node, 0.7), hold, 0.0, 2e-9)
+    with pytest.raises(ValueError, match="fewer than 8"):
+        coupling_ratio(time, node, hold, 1e-9, 1.01e-9)
+    with pytest.raises(ValueError):
+        coupling_ratio(time, node, hold[:-5], 0.0, 2e-9)

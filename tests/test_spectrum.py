@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ilium.spectrum import falling_edges, held_samples, tone_amplitude, tone_metrics
+from ilium.spectrum import falling_edges, held_samples, static_distortion, tone_amplitude, tone_metrics
 
 LENGTH = 64
 
@@ -111,3 +111,36 @@ def test_tone_amplitude_needs_a_whole_period():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(ValueError):
         tone_amplitude(time, np.sin(time), 24.21875e6)
+
+
+# ------------------------------------------------------------------------------
+# Static transfer
+# ------------------------------------------------------------------------------
+
+LEVELS = np.linspace(-0.4, 0.4, 9)
+
+
+@pytest.mark.parametrize("cubic", [0.05, -0.05, 0.2])
+def test_static_third_harmonic(cubic):
+    result = static_distortion(LEVELS, 0.98 * LEVELS + cubic * LEVELS ** 3, 0.4)
+    amplitude = 0.98 * 0.4 + 0.75 * cubic * 0.4 ** 3
+    expected = 20 * np.log10(abs(cubic) * 0.4 ** 3 / 4 / abs(amplitude))
+    assert result["hd3_dbc"] == pytest.approx(expected, abs=0.05)
+    assert result["hd2_dbc"] < -200
+
+
+def test_static_second_harmonic_and_line():
+    outputs = 0.5 + 0.98 * LEVELS + 0.1 * LEVELS ** 2
+    result = static_distortion(LEVELS, outputs, 0.4)
+    assert result["hd2_dbc"] == pytest.approx(20 * np.log10(0.1 * 0.16 / 2 / (0.98 * 0.4)), abs=0.05)
+    assert result["gain"] == pytest.approx(0.98, rel=1e-6)
+    assert result["inl_v"] == pytest.approx(0.1 * (0.16 - np.mean(LEVELS ** 2)), rel=1e-6)
+
+
+def test_static_bad_input_fails():
+    with pytest.raises(ValueError, match="cannot fit"):
+        static_distortion(LEVELS[:5], LEVELS[:5], 0.4)
+    with pytest.raises(ValueError, match="outside"):
+        static_distortion(LEVELS, LEVELS, 0.8)
+    with pytest.raises(ValueError):
+        static_distortion(LEVELS, np.append(LEVELS[:-1], np.nan), 0.4)
