@@ -28,7 +28,8 @@ def switch_stress(plot, vdd):
             return np.full(len(plot.scale), vdd)
         if name in SWITCH_PORTS:
             return np.zeros(len(plot.scale)) if SWITCH_PORTS[name] is None else np.real(plot[SWITCH_PORTS[name]])
-        return np.real(plot[f"v(xdut.xcore.xswp.{name})"])
+        schematic, extracted = f"v(xdut.xcore.xswp.{name})", f"v(xdut.xcore.xswp_{name})"
+        return np.real(plot[extracted if extracted in plot else schematic])
 
     drain_source, gate = 0.0, 0.0
     for line in SWITCH.read_text().splitlines():

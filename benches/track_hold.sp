@@ -40,8 +40,11 @@ xlp   outp 0    cap_cmim w=25.8u l=25.8u
 xln   outn 0    cap_cmim w=25.8u l=25.8u
 
 .control
-* switch nodes of the P side for its device stress
-save v(outp) v(outn) v(clk) i(vdd) v(xdut.xcore.hp) v(xdut.track) v(xdut.track_b) v(xdut.hold) v(inp) v(xdut.xcore.xswp.gate) v(xdut.xcore.xswp.top) v(xdut.xcore.xswp.bottom) v(xdut.xcore.xswp.pass) v(xdut.xcore.xswp.pass_drain) v(xdut.xcore.xswp.refill) v(xdut.xcore.xswp.refill_tail) v(xdut.xcore.xswp.discharge)
+* The extracted core names the switch's nodes xswp_NAME and the schematic
+* xswp.NAME, so both are saved and the post takes the one that exists.
+save v(outp) v(outn) v(clk) i(vdd) v(xdut.xcore.hp) v(xdut.track) v(xdut.track_b) v(xdut.hold) v(inp)
+save v(xdut.xcore.xswp.gate) v(xdut.xcore.xswp.top) v(xdut.xcore.xswp.bottom) v(xdut.xcore.xswp.pass) v(xdut.xcore.xswp.pass_drain) v(xdut.xcore.xswp.refill) v(xdut.xcore.xswp.refill_tail) v(xdut.xcore.xswp.discharge)
+save v(xdut.xcore.xswp_gate) v(xdut.xcore.xswp_top) v(xdut.xcore.xswp_bottom) v(xdut.xcore.xswp_pass) v(xdut.xcore.xswp_pass_drain) v(xdut.xcore.xswp_refill) v(xdut.xcore.xswp_refill_tail) v(xdut.xcore.xswp_discharge)
 tran 20p 1480n
 write track_hold.raw all
 .endc

@@ -32,17 +32,22 @@ def settle_error(time, signal, edge, delay, final_delay, reference=None) -> dict
     }
 
 
+def _window(time, start, stop):
+    if not stop > start:
+        raise ValueError("stop must come after start")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 8:
+        raise ValueError(f"fewer than 8 points between {start:.6g} s and {stop:.6g} s")
+    return window
+
+
 def _exponential(time, final, amplitude, tau):
     return final + amplitude * np.exp(-time / tau)
 
 
 def time_constant(time, signal, start, stop) -> float:
     time, signal = checked_waveform(time, signal, "signal")
-    if not stop > start:
-        raise ValueError("stop must come after start")
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 8:
-        raise ValueError(f"fewer than 8 points between {start:.6g} s and {stop:.6g} s")
+    window = _window(time, start, stop)
 
     # fit in units of the window to keep the three parameters of similar size
     span = stop - start
@@ -73,11 +78,7 @@ def coupling_ratio(time, node, hold_node, start, stop) -> float:
     the least-squares slope of one against the other inside the window."""
     time, node = checked_waveform(time, node, "node")
     _, hold_node = checked_waveform(time, hold_node, "hold node")
-    if not stop > start:
-        raise ValueError("stop must come after start")
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 8:
-        raise ValueError(f"fewer than 8 points between {start:.6g} s and {stop:.6g} s")
+    window = _window(time, start, stop)
 
     kick = node[window] - node[window][0]
     moved = hold_node[window] - hold_node[window][0]

@@ -206,6 +206,16 @@ proc strap {net y height xs} {
 }
 
 # Stacks a cell in its column and returns the centre.
+# Ties a device's guard ring to its bulk net at the corner facing the channel.
+proc ring_tie {bulk cx cy rx ry side} {
+    set x [expr {$cx + $side * ($rx + 0.25)}]
+    set y [expr {$cy - $ry}]
+    rect m1 [expr {$cx + $side * ($rx - 0.08)}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    cut v1 $x $y 0.15 0.2
+    cut v2 $x $y 0.2 0.15
+    strap $bulk $y 0.3 [list $x]
+}
+
 proc stack {column cell {draw 1}} {
     global columns bbox gap channel
     lassign [dict get $bbox $cell] x1 y1 x2 y2
@@ -311,13 +321,7 @@ proc transistor {name kind total length fingers column drain gate source bulk du
         }
     }
 
-    # Guard ring tie at the corner facing the channel
-    set x [expr {$cx + $side * ($rx + 0.25)}]
-    set y [expr {$cy - $ry}]
-    rect m1 [expr {$cx + $side * ($rx - 0.08)}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-    cut v1 $x $y 0.15 0.2
-    cut v2 $x $y 0.2 0.15
-    strap $bulk $y 0.3 [list $x]
+    ring_tie $bulk $cx $cy $rx $ry $side
 }
 
 # ------------------------------------------------------------------------------
@@ -382,12 +386,7 @@ proc resistor {name width length column upper lower bulk} {
     }
     set rx [expr {$width / 2.0 + 0.56}]
     set ry [expr {$length / 2.0 + 0.99}]
-    set x [expr {$cx + $side * ($rx + 0.25)}]
-    set y [expr {$cy - $ry}]
-    rect m1 [expr {$cx + $side * ($rx - 0.08)}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-    cut v1 $x $y 0.15 0.2
-    cut v2 $x $y 0.2 0.15
-    strap $bulk $y 0.3 [list $x]
+    ring_tie $bulk $cx $cy $rx $ry $side
 }
 
 # ------------------------------------------------------------------------------

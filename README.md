@@ -2,7 +2,7 @@
 
 ilium-track is a differential track-and-hold macro for a 10-bit SAR ADC on IHP SG13G2 with the 1.2 V sg13_lv devices. It samples at 50 MS/s from one supply of 1.14 V to 1.26 V over -40 C to 125 C, sleeps in a power-down mode and wakes to a defined first good sample. Each side has a bootstrapped NMOS switch that samples onto a 1.5 pF cap_cmim hold capacitor, followed by a PMOS flipped voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's level shifter between node Y and the gate of M2 takes its current from a replica branch, so the shift follows the supply and the PMOS thresholds and M1 keeps its drain-source margin at every corner.
 
-This is the first cut: every block is transistors and the macro does its job at the typical corner. The corners, the layout, the model and the sequencer's own testbench and flow are later work, listed in signoff/pending.
+Every block is transistors, the core (both switches, the twelve hold units and both buffers) is drawn by a Magic script, DRC-clean and LVS-matched, and every bench that holds the core simulates its extracted netlist. The input common mode is 0.24 V. Headroom, loop stability, noise, wake-up and power rows are met at every corner. Settling and SFDR at the slow and cold corners, the model, and the sequencer's own testbench and flow are open, listed in signoff/pending.
 
 ## 1 Block diagram
 
@@ -12,7 +12,7 @@ This is the first cut: every block is transistors and the macro does its job at 
               +-----v-----+ BIAS_EN +---------v--------+
               |   bias    |<--------| wake_sequencer   |---> READY
               +--+--+--+--+         +---------^--------+
-         NB NC NS PS |  |                     |
+            NB NS PS |  |                     |
 CLK --------+--------|--|---------------------+
             |        |  |
      +------v------+ |  |   TRACK, HOLD
@@ -31,9 +31,9 @@ The cells are listed in the following table.
 |---|---|---|
 | bias | circuits/bias.spice | IREF pin switches, wide-swing cascode reference, shifter replica, shifter mirrors, sleep clamps |
 | clock_phases | circuits/clock_phases.spice | cross-coupled NAND pair with inverter delays, phase buffers, gated by BIAS_EN |
-| bootstrap_switch | circuits/bootstrap_switch.spice | NMOS switch, 1.2 pF boost capacitor and its loop, cascoded gate discharge |
-| fvf_buffer | circuits/fvf_buffer.spice | M1, M2, cascoded Ib sink, rppd shifter with its source, sink and sleep switch, 4 pF at node G |
-| track_hold_core | circuits/track_hold_core.spice | both switches, twelve 0.25 pF hold units and both buffers |
+| bootstrap_switch | circuits/bootstrap_switch.spice | NMOS switch, 1.2 pF boost capacitor and its loop, cascoded gate discharge, 0.25 pF on the bottom plate |
+| fvf_buffer | circuits/fvf_buffer.spice | M1, M2, Ib sink, rppd shifter with its source, sink and sleep switch, 3 pF at node G |
+| track_hold_core | circuits/track_hold_core.spice, layout/track_hold_core.tcl | both switches, twelve 0.25 pF hold units and both buffers, drawn |
 | ilium_track | circuits/ilium_track.spice | the macro |
 | wake_sequencer | logic/wake_sequencer.sv | BIAS_EN, release synchroniser, count latch, counter and READY |
 
@@ -44,11 +44,11 @@ The macro has the pins in the following table.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.14 V to 1.26 V | analog and logic supply, ground and substrate |
-| INP, INN | analog input | 0.34 V common mode, 0.8 Vpp differential | inputs, each driven through 100 ohm |
-| OUTP, OUTN | analog output | 0.58 V to 0.97 V held (track_hold bench, tt, schematic) | held outputs, 1 pF each |
+| INP, INN | analog input | 0.24 V common mode, 0.8 Vpp differential | inputs, each driven through 100 ohm |
+| OUTP, OUTN | analog output | 0.51 V to 0.91 V (headroom bench, tt, 1.14 V, schematic) | held outputs, 1 pF each |
 | CLK | logic input | VDD | 50 MHz sample clock, high to track, hold edge on the fall |
 | PD | logic input | VDD | power-down, active high, asynchronous |
-| IREF | analog input | 20 uA into the pin | reference current, may stay on in sleep |
+| IREF | analog input | 20 uA into the pin, source compliance at or below VDD | reference current, may stay on in sleep |
 | COUNT[4:0] | logic input | VDD | wake-up count in CLK cycles, floor 5 |
 | READY | logic output | VDD | high from the end of the count until PD rises |
 
@@ -79,23 +79,23 @@ The model's agreement, the sequencer testbench and reset test, and the sequencer
 
 ## 4 Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off, installed with the machine image), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys, GNU make and Python 3 with numpy, scipy, matplotlib and pytest. `signoff run` prints one verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending it prints SIGNOFF OPEN.
+The project needs these tools on the machine: `signoff` (the project's sign-off, installed with the machine image), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, Icarus Verilog, Yosys, GNU make and Python 3 with numpy, scipy, matplotlib, klayout and pytest. `signoff run` prints one verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending it prints SIGNOFF OPEN.
 
-The main job runs the whole macro at the typical corner and writes its held spectrum to build/spectrum_tt.png:
+The main job installs the Python packages, builds the sequencer views and the core's GDS, runs the whole macro at the typical corner and writes its held spectrum to build/spectrum_tt.png:
 
     make typical
 
-The tests, which CI runs through .ci/run after installing the Python packages, build the sequencer views, run `signoff run` on signoff/ilium_track.toml, print the pending list and run pytest:
+The tests, which CI runs through .ci/run after installing the Python packages, build the sequencer views and the core's GDS, run `signoff run` on signoff/ilium_track.toml and signoff/track_hold_core.toml, measure the latch-up and wide-metal rules on the GDS with scripts/layout_rules.py, print the pending list and run pytest:
 
     make check
 
-`make records` remakes the figures of doc/design_notes.rst, and `signoff sim signoff/ilium_track.toml BENCH --corner tt` runs one bench while designing.
+`make records` remakes the figures of doc/design_notes.rst, `make crossings` and `make static` run the records of its section 6 outside CI, `make layout-image` redraws doc/img/layout_core.png, and `signoff sim signoff/ilium_track.toml BENCH --corner tt` runs one bench while designing.
 
 ## 5 Documents
 
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | faults found in the plan, with their fixes and the bench that covers each |
-| doc/design_notes.rst | design failures with cause and fix, and the records of the first cut |
+| doc/design_review.rst | faults found in the plan, the first cut and the corner changes, with their fixes and the bench that covers each |
+| doc/design_notes.rst | design failures with cause and fix, the headroom budget, the recorded attempts, crossings and static transfer |
 | logic/README.md | the sequencer's timing and views |
 | signoff/pending | every row, cell and fault not met or not built yet, with its reason |
