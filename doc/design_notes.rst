@@ -461,3 +461,59 @@ the held spectrum is set by the static transfer, whose third harmonic is
 pedestal of the switch and its coupling through M1 add to the buffer's own
 curvature. At slow_cold the dynamic error adds about 4 dB, and at slow
 (55.1 dB) the stalled recovery of section 6.3 dominates.
+
+6.6 Whole run
+-------------
+
+``signoff run signoff/ilium_track.toml`` with the drawn core extracted, on
+this design, gives the figures of the README's results table (extracted
+column) and of signoff/pending. The schematic column comes from
+``signoff sim signoff/ilium_track.toml BENCH --schematic`` over every corner
+for the benches that hold the core (track_hold, settle, feedthrough, wake).
+
+7 Drawn core
+============
+
+7.1 Layout
+----------
+
+layout/track_hold_core.tcl draws the core in Magic from the kit's device
+generators. One side is drawn from a table of device sizes and nets, and the
+other side is its mirror image about x = 0. Within a side, the switch devices
+stand in one column and the buffer devices in another, with a channel of one
+Metal4 spine a net between them and Metal3 straps from each device to its
+spines. M1 and M2 each have a shorted dummy finger at both ends of their row,
+and M1 sits in its own n-well tied to OUT. The twelve hold units of both sides
+form one array of two rows of eight with shorted dummies at the ends, and each
+row reads the same mirrored with the sides swapped, so both sides' centroids
+lie on the axis. Every device has the generator's guard ring, which gives the
+substrate ties, and every port is labelled on metal in the top cell.
+
+.. image:: img/layout_core.png
+
+The core is 220.6 um by 224.8 um (track_hold_core.area_um2 = 49586, signoff
+run on signoff/track_hold_core.toml). The kit's DRC deck finds no error, LVS
+matches, and scripts/layout_rules.py finds no violation of LU.b or the
+wide-metal spacing rules. Magic writes rppd without EXTBlock, so layout.mk
+adds 111/0 over the resistor's SalBlock. The planted fault
+tests/faults/m1_well_to_vdd.patch ties M1's well to VDD and fails lvs.
+
+The architecture asks for the M1 devices of both sides interdigitated. The
+drawn core keeps each M1 in its own row and well, mirrored about the axis,
+and the deviation is listed in signoff/pending.
+
+7.2 Extracted against schematic
+-------------------------------
+
+The extraction adds 11.95 fF between each input and its hold node, mostly in
+the sampling switch's source and drain wiring, against 1.5 pF of hold
+capacitor. The feedthrough stretch row falls from -91 dBc on the schematic to
+-43.5 dBc at tt on the extracted core. The settle bench reads 1.17 mV at tt
+extracted against 0.58 mV on the schematic, and the coupling ratio falls from
+0.37 to 0.34.
+
+signoff renames the nets inside an extracted cell (xswp.gate becomes
+xswp_gate) but does not translate a probe two levels down in a deck, so the
+track_hold deck saves both names of the switch's nodes and its post reads the
+one that exists, and the settle deck probes only nets at the core's own level
+(the hold nodes and node G).
