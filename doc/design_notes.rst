@@ -189,45 +189,49 @@ at 59.5 dB.
 4 Records at the typical corner
 ===============================
 
+The figures of this section come from runs of the present design at tt with
+the core extracted, made by ``make records`` (settle, fvf_loop and
+track_hold benches through ``signoff sim``, and scripts/pd_branches.py).
+
 4.1 Full-scale falling step (R3)
 --------------------------------
 
-The figure below is from the settle bench at tt (``make records``). The input
-steps 0.5 ns after a track phase starts, and the dashed lines mark the hold
-edge and the sampling instant 8 ns later.
+The figure below is from the settle bench at tt on the extracted core. The
+input steps 0.5 ns after a track phase starts, and the dashed lines mark the
+hold edge and the sampling instant 8 ns later.
 
 .. image:: img/settle_tt.png
 
-Node Y of the falling side swings to 0.67 V and back to 0.22 V, and node Y of
-the rising side falls to 0.10 V, where its sink cascode leaves saturation. Both
-are back within about 20 mV of their settled 0.38 V at the hold edge, 9.5 ns
-after the step, so the buffer is back in its linear range, but only just. The
-remaining error freezes into the sample through the gate of M1. The settle
-bench reads 0.39 mV against the 60 ns value and 7.75 mV against the
-long-track reference at tt, which is the settling row's pending figure.
+The rising output overshoots by about 25 mV and both outputs are still
+moving at the hold edge, where the hold nodes step down by the switch's
+pedestal.
+Node X is 1.6 mV to 2.4 mV from its long-track value at the hold edge, and
+0.34 of its later move reaches the floating hold node (x_edge and
+coupling_ratio figures of the settle bench), so the held value misses the
+long-track reference by 1.17 mV, the settling row's pending figure.
 
 4.2 Power-down operating point (R1)
 -----------------------------------
 
 The following table lists the largest device currents of the macro in sleep
 at ff, 125 C and 1.26 V, with CLK static low and IREF held on from VDD
-(``python3 scripts/pd_branches.py``). The supply current is 3.03 uA, of which
-the sequencer's standard cells draw about 1.4 uA.
+(``python3 scripts/pd_branches.py``, schematic). The supply current is
+3.08 uA, of which the sequencer's standard cells draw about 1.4 uA.
 
 =================================  ============
 Device                             Current (nA)
 =================================  ============
-Ib sink cascode, each side         310
-Ib sink, each side                 310
-M1, each side                      230
-node G clamp, each side            225
-shifter sleep switch, each side    224
+Ib sink, each side                 291
+node G clamp, each side            249
+shifter sleep switch, each side    248
+M1, each side                      232
 M2, each side                      214
 =================================  ============
 
-Every static path holds two off devices in series: M2 and the sink stack, the
-clamp and the shifter switch with the sink stack behind it, and the replica's
-two lower switches.
+Every static path of the bias block and the buffers holds two off devices in
+series: M2 and the sink, the clamp and the shifter switch with the sink behind
+it, and the replica's two lower switches. Three paths in the switch hold one
+(design review, F8).
 
 4.3 Phase margin in hold and in track (R2, S3)
 ----------------------------------------------
@@ -239,25 +243,25 @@ frequency at tt.
 =========  =======================  =======================
 Input      Hold                     Track
 =========  =======================  =======================
-0.14 V     58.3 deg at 63.2 MHz     58.2 deg at 63.2 MHz
-0.34 V     59.6 deg at 63.1 MHz     59.6 deg at 63.1 MHz
-0.54 V     62.2 deg at 59.4 MHz     62.2 deg at 59.4 MHz
+0.04 V     62.2 deg at 48.6 MHz     61.2 deg at 49.8 MHz
+0.24 V     63.0 deg at 48.3 MHz     63.0 deg at 48.4 MHz
+0.44 V     64.1 deg at 47.1 MHz     64.1 deg at 47.1 MHz
 =========  =======================  =======================
 
 .. image:: img/loop_tt.png
 
-Hold and track differ by less than 0.2 degree, because at 60 MHz the 1.5 pF
-hold capacitor is already a low impedance at the gate of M1. In track the
-bench starts from a DC operating point, which holds no charge on the boost
-capacitor, so the switch gate sits at 1.12 V instead of about VDD + VIN. Over
-the corners the least margin is 55.6 degrees at fast and the unity-gain
-frequency runs from 27 MHz (slow_cold, top of the range) to 84 MHz (fast).
+In track the bench starts from a DC operating point, which holds no charge on
+the boost capacitor, so the switch gate sits near VDD instead of about
+VDD + VIN. Over the corners the least margin is 58.4 degrees at slow_cold and
+the unity-gain frequency runs from 35.5 MHz (slow, top of the range) to
+60.8 MHz (fast).
 
 4.4 Held spectrum
 -----------------
 
-The held spectrum at tt (track_hold bench, ``make typical``) has SFDR 57.9 dB
-and SNDR 57.5 dB, set by the third harmonic.
+The held spectrum at tt on the extracted core (track_hold bench,
+``make typical``) has SFDR 62.9 dB and SNDR 62.9 dB, set by the third
+harmonic.
 
 .. image:: img/spectrum_tt.png
 
@@ -387,7 +391,11 @@ No  Change                                          Settling (mV)               
 ==  ==============================================  ===========================  ===========================
 
 Attempt 5 is the design, with the shifter source of section 3.11 (settling
-0.58 mV at tt). The cross-coupled capacitors cancel the differential share of
+0.58 mV at tt) and the boost-plate capacitor of section 3.13, which moved the
+settle figures on the schematic to 1.30 mV at tt, 6.11 mV at slow, 0.16 mV at
+fast and 1.55 mV at slow_cold (``signoff sim ... settle --schematic``), and
+the track_hold figures to 62.9 dB at tt, 55.4 dB at slow, 59.5 dB at fast and
+59.7 dB at slow_cold. The cross-coupled capacitors cancel the differential share of
 node X's move but load each hold node with the other side's output, and the
 spectrum at slow_cold lost 12 dB, so they were dropped. A smaller capacitor
 at node G or a bypass across the shifter speeds the loop (phase margin above
@@ -455,12 +463,13 @@ tt          0.978   0.33        -118.0      -62.5       62.9 dB
 slow_cold   0.977   0.28        -132.3      -63.6       59.5 dB
 ==========  ======  ==========  ==========  ==========  ==============
 
-The SFDR column is the track_hold bench of the whole run in section 6.6. At tt
+The SFDR column is the track_hold bench on the schematic of the same design,
+from a whole ``signoff run`` made before the boost-plate capacitor. At tt
 the held spectrum is set by the static transfer, whose third harmonic is
 5 dB worse than one buffer's DC sweep (-67 dB at tt), so the input-dependent
 pedestal of the switch and its coupling through M1 add to the buffer's own
 curvature. At slow_cold the dynamic error adds about 4 dB, and at slow
-(55.1 dB) the stalled recovery of section 6.3 dominates.
+(55.1 dB in that run) the stalled recovery of section 6.3 dominates.
 
 6.6 Whole run
 -------------

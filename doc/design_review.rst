@@ -178,19 +178,20 @@ Figures are on the schematic unless the extracted core is named.
      - The error at the hold edge was frozen into the sample: 7.75 mV at tt
        and 13.3 mV at slow.
      - high
-     - Nine recorded attempts (design notes, section 6.3). The best design
-       reads 0.58 mV at tt and 6.2 mV at slow. The settle bench now prints
-       node X's error at the hold edge and the coupling ratio (0.37 at tt).
-       Not closed.
+     - Nine recorded attempts (design notes, section 6.3). The design reads
+       1.17 mV at tt and 8.21 mV at slow on the extracted core. The settle
+       bench now prints node X's error at the hold edge and the coupling
+       ratio (0.34 at tt, extracted). Not closed.
      - settling row, pending with its best figures.
    * - D3
      - SFDR was set by recovery and clipping, 38.4 dB at slow_cold.
      - high
-     - Clipping removed with D1. SFDR reads 62.9 dB at tt and 55.1 dB to
-       59.5 dB at the other corners. A static transfer run through the whole
-       macro separates the static part (design notes, section 6.5). Not
-       closed.
-     - sfdr and sfdr_mismatch rows, pending with their best figures;
+     - Clipping removed with D1. On the extracted core SFDR reads 62.9 dB at
+       tt and 55.5 dB to 60.6 dB at the other corners, and the five mismatch
+       samples at tt read 62.6 dB or more. A static transfer run through the
+       whole macro separates the static part (design notes, section 6.5).
+       Not closed at slow, fast and slow_cold.
+     - sfdr row, pending with its best figures; sfdr_mismatch row, met;
        static_transfer bench through ``make static``.
    * - D4
      - Hold noise was met by 0.6 uV, and only from 1 MHz up.
@@ -203,13 +204,16 @@ Figures are on the schematic unless the extracted core is named.
      - Phase margin was 55.6 degrees at fast.
      - medium
      - With 3 pF at node G and no sink cascodes the least margin is
-       59.9 degrees (slow_cold).
+       58.4 degrees (slow_cold), and at least 59.4 degrees at every
+       crossing.
      - phase_margin row; fvf_loop at the crossings.
    * - D6
      - Feedthrough on the schematic saw no wiring.
      - low
-     - The stretch row is read on the extracted core.
-     - feedthrough row on the extracted core.
+     - The stretch row is read on the extracted core, where it reads
+       -43.5 dBc at tt against -114 dBc on the schematic: the switch's wiring
+       adds 12 fF from each input to its hold node. Not closed.
+     - feedthrough row on the extracted core; listed in signoff/pending.
 
 5 Review of the corner changes
 ==============================

@@ -180,8 +180,7 @@ def test_command_line(tmp_path):
 
 def kit_file(relative):
     path = KIT / relative
-    if not path.is_file():
-        pytest.skip(f"{path} not installed")
+    assert path.is_file(), f"{path} is not installed"
     return path
 
 

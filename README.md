@@ -2,7 +2,7 @@
 
 ilium-track is a differential track-and-hold macro for a 10-bit SAR ADC on IHP SG13G2 with the 1.2 V sg13_lv devices. It samples at 50 MS/s from one supply of 1.14 V to 1.26 V over -40 C to 125 C, sleeps in a power-down mode and wakes to a defined first good sample. Each side has a bootstrapped NMOS switch that samples onto a 1.5 pF cap_cmim hold capacitor, followed by a PMOS flipped voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's level shifter between node Y and the gate of M2 takes its current from a replica branch, so the shift follows the supply and the PMOS thresholds and M1 keeps its drain-source margin at every corner.
 
-Every block is transistors, the core (both switches, the twelve hold units and both buffers) is drawn by a Magic script, DRC-clean and LVS-matched, and every bench that holds the core simulates its extracted netlist. The input common mode is 0.24 V. Headroom, loop stability, noise, wake-up and power rows are met at every corner. Settling and SFDR at the slow and cold corners, the model, and the sequencer's own testbench and flow are open, listed in signoff/pending.
+Every block is transistors, the core (both switches, the twelve hold units and both buffers) is drawn by a Magic script, DRC-clean and LVS-matched, and every bench that holds the core simulates its extracted netlist. The input common mode is 0.24 V. Headroom, loop stability, noise, wake-up and power rows are met at every corner. Settling at every corner, SFDR at slow, fast and slow_cold, the headroom at the hot crossings, the model, and the sequencer's own testbench and flow are open, listed in signoff/pending.
 
 ## 1 Block diagram
 
@@ -54,28 +54,34 @@ The macro has the pins in the following table.
 
 ## 3 Results
 
-The following table gives each row of the specification as measured by `signoff run signoff/ilium_track.toml` on the schematic (no layout is drawn yet). Each figure names its bench and corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C) and slow_cold (ss, 1.14 V, -40 C).
+The following table gives each row of the specification on the schematic and with the core drawn and extracted. The extracted column comes from `signoff run signoff/ilium_track.toml` in `make check`, where every bench that holds the core simulates its extracted netlist and bias and clock_phases stay schematic. The schematic column comes from `signoff sim signoff/ilium_track.toml BENCH --schematic` over the same corners. Benches that hold one buffer or one switch alone (headroom, fvf_loop, hold_noise) simulate the schematic in both. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C) and slow_cold (ss, 1.14 V, -40 C).
 
-| Row | Limit | tt | Worst, where | Bench | Status |
-|---|---|---|---|---|---|
-| Held SNDR, typical alone | at least 50 dB | 57.5 dB | | track_hold | met |
-| Held SNDR, every corner | at least 50 dB | 57.5 dB | 37.7 dB, slow_cold | track_hold | pending |
-| SFDR at 24.21875 MHz | at least 62 dB | 57.9 dB | 38.4 dB, slow_cold | track_hold | pending |
-| SFDR, five mismatch samples | at least 62 dB | 56.9 dB (least) | | track_hold | pending |
-| Settling 8 ns after the hold edge | at most 0.4 mV | 7.75 mV | 13.3 mV, slow | settle | pending |
-| Saturation margin, 1.14 V and 1.26 V | at least 0 mV | -24.5 mV at 1.14 V | -71.4 mV, slow_cold 1.14 V | headroom | pending |
-| FVF phase margin | at least 55 deg | 58.2 deg | 55.6 deg, fast | fvf_loop | met |
-| Hold-mode noise at 125 C | at most 250 uV | 235.2 uV | 249.4 uV, fast | hold_noise | met |
-| Wake-up time | at most 200 ns | 177.8 ns | 177.8 ns | wake | met |
-| First sample after READY | at most 0.4 mV | 0.0005 mV | 0.0061 mV, slow_cold | wake | met |
-| Power-down current | at most 4 uA | | 3.03 uA, fast at 125 C | pd_current | met |
-| Active current | at most 1.0 mA | 0.880 mA | | track_hold | met |
-| SFDR, stretch | at least 68 dB | 57.9 dB | 38.4 dB, slow_cold | track_hold | not met (stretch) |
-| Hold-mode feedthrough, stretch | at most -66 dBc | -111.2 dBc | -110.2 dBc, slow_cold | feedthrough | met (stretch) |
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Held SNDR, typical alone | at least 50 dB | 62.9 dB | | 62.9 dB | | track_hold | met |
+| Held SNDR, every corner | at least 50 dB | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | met |
+| SFDR at 24.21875 MHz | at least 62 dB | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | pending |
+| SFDR, five mismatch samples | at least 62 dB | | 62.1 dB (least) | | 62.6 dB (least) | track_hold | met |
+| Settling 8 ns after the hold edge | at most 0.4 mV | 1.30 mV | 6.11 mV, slow | 1.17 mV | 8.21 mV, slow | settle | pending |
+| Saturation margin, 1.14 V and 1.26 V | at least 0 mV | 68.2 mV at 1.14 V | 21.8 mV, slow_cold 1.14 V | | | headroom | met |
+| FVF phase margin | at least 55 deg | 61.2 deg | 58.4 deg, slow_cold | | | fvf_loop | met |
+| Hold-mode noise at 125 C | at most 250 uV | 225.1 uV | 234.9 uV, fast | | | hold_noise | met |
+| Wake-up time | at most 200 ns | 177.8 ns | 177.8 ns | 177.8 ns | 177.8 ns | wake | met |
+| First sample after READY | at most 0.4 mV | 0.0047 mV | 0.0326 mV, slow_cold | 0.0078 mV | 0.0855 mV, slow_cold | wake | met |
+| Power-down current | at most 4 uA | | not run | | 3.08 uA, fast at 125 C | pd_current | met |
+| Active current | at most 1.0 mA | 0.933 mA | | 0.948 mA | | track_hold | met |
+| Model against transistors | at most 3 dB | | | | | model | not built |
+| Sequencer testbench, reset test, flow | no failure, no unknown output, no violation or negative slack | | | | | sequencer, flow | not built |
+| SFDR, stretch | at least 68 dB | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | not met (stretch) |
+| Hold-mode feedthrough, stretch | at most -66 dBc | -114.2 dBc | -101.1 dBc, slow | -43.5 dBc | -42.9 dBc, fast | feedthrough | not met on the extracted core (stretch) |
 
-The model's agreement, the sequencer testbench and reset test, and the sequencer's flow rows have no bench yet. The held spectrum at tt is shown below (track_hold bench, `make typical`).
+The drawn core (`signoff run signoff/track_hold_core.toml`) has zero DRC errors and an LVS match, and its settling row misses with the extracted figures above. Its area is 49,586 um2. The attempts on the missed rows, the crossings and the static transfer are recorded in doc/design_notes.rst, section 6. The held spectrum at tt is shown below (track_hold bench, extracted core, `make typical`).
 
 ![Held spectrum at tt](doc/img/spectrum_tt.png)
+
+The drawn core is shown below (`make layout-image`).
+
+![Core layout](doc/img/layout_core.png)
 
 ## 4 Use
 
