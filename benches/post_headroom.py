@@ -14,18 +14,19 @@ from ilium.bench import plots
 from ilium.raw import RawFileError
 
 TRACK_FROM = 48.7e-9
-MARGIN = re.compile(r"v\(@n\.(xt?buf)\.x(\w+)\.nsg13_lv_[np]mos\[vsat\]\)")
+MARGIN = re.compile(r"v\(@n\.(xt?buf)\.x(\w+)\.nsg13_lv_([np])mos\[vsat\]\)")
 
 
 def devices(plot, buffer):
-    found = [match.group(2) for match in map(MARGIN.fullmatch, plot.variables) if match and match.group(1) == buffer]
+    """Devices whose margins the deck saved, with their kind (n or p)."""
+    found = {match[2]: match[3] for match in map(MARGIN.fullmatch, plot.variables) if match and match[1] == buffer}
     if "m1" not in found or "m2" not in found:
         raise RawFileError(f"headroom.raw lacks the margins of M1 and M2 in {buffer}")
     return found
 
 
-def probe(plot, buffer, device, value):
-    return np.real(plot[f"v(@n.{buffer}.x{device}.nsg13_lv_{'p' if device.endswith(('1', '2', 'ps')) else 'n'}mos[{value}])"])
+def probe(plot, buffer, device, kind, value):
+    return np.real(plot[f"v(@n.{buffer}.x{device}.nsg13_lv_{kind}mos[{value}])"])
 
 
 def main():
@@ -47,12 +48,12 @@ def main():
 
     # Margins of every device at nodes X, Y and G
     margins = []
-    for device in devices(sweep, "xbuf"):
-        dc = probe(sweep, "xbuf", device, "vsat")
-        moving = probe(track, "xtbuf", device, "vsat")[tracking]
+    for device, kind in devices(sweep, "xbuf").items():
+        dc = probe(sweep, "xbuf", device, kind, "vsat")
+        moving = probe(track, "xtbuf", device, kind, "vsat")[tracking]
         for end, index in (("bottom", 0), ("top", -1)):
-            vds = abs(probe(sweep, "xbuf", device, "vds")[index])
-            vdss = abs(probe(sweep, "xbuf", device, "vdss")[index])
+            vds = abs(probe(sweep, "xbuf", device, kind, "vds")[index])
+            vdss = abs(probe(sweep, "xbuf", device, kind, "vdss")[index])
             print(f"op_{end}_{device}_vds_mv = {1e3 * vds:.1f}")
             print(f"op_{end}_{device}_vdsat_mv = {1e3 * vdss:.1f}")
         print(f"sat_{device}_dc_mv = {1e3 * dc.min():.2f}")

@@ -5,8 +5,11 @@
 
 import argparse
 import math
+import os
+import re
 import sys
 from pathlib import Path
+from xml.etree import ElementTree
 
 import klayout.db as db
 
@@ -14,140 +17,28 @@ import klayout.db as db
 # Layers
 # ------------------------------------------------------------------------------
 
-# GDS numbers and purposes of the kit's layer table (sg13g2.lyp). The PCells
-# look their layers up by name in this table and Magic's GDS style
+# Every layer of the kit's layer table (sg13g2.lyp) is known. The PCells look
+# their layers up by name in this table and Magic's GDS style
 # (ihp-sg13g2-cifout.tech) writes a subset of it, so any layer outside it is
-# reported as unread rather than skipped.
-METAL     = (0, 1, 2, 3, 4, 20, 22, 23, 24, 25, 26, 28, 29, 33, 34)
-TOP_METAL = (0, 1, 2, 3, 4, 20, 22, 23, 24, 25, 28, 29, 33, 34)
-VIA       = (0, 3, 4)
-DRAWING   = (0,)
+# reported as unread rather than skipped. The table is read from the kit.
+LAYER_TABLE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
-KIT_LAYERS = (
-    ("Activ",         1, (0, 1, 2, 3, 4, 19, 20, 22, 23, 26, 27, 28)),
-    ("BiWind",        3, (0, 26)),
-    ("GatPoly",       5, (0, 1, 2, 3, 4, 22, 23, 26, 27, 28)),
-    ("Cont",          6, (0, 3, 4, 26)),
-    ("nSD",           7, (0, 21)),
-    ("Metal1",        8, METAL),
-    ("Passiv",        9, (0, 1, 2, 3, 4, 35, 36, 40)),
-    ("Metal2",       10, METAL),
-    ("BasPoly",      13, (0, 1, 2, 3, 4)),
-    ("pSD",          14, DRAWING),
-    ("NLDB",         15, DRAWING),
-    ("DigiBnd",      16, (0, 10)),
-    ("Via1",         19, VIA),
-    ("BackMetal1",   20, METAL),
-    ("BackPassiv",   23, DRAWING),
-    ("RES",          24, (0, 1)),
-    ("SRAM",         25, (0, 1, 4)),
-    ("TRANS",        26, DRAWING),
-    ("IND",          27, (0, 2, 4, 25)),
-    ("SalBlock",     28, DRAWING),
-    ("Via2",         29, VIA),
-    ("Metal3",       30, METAL),
-    ("NWell",        31, (0, 1, 2, 3, 4, 25)),
-    ("nBuLay",       32, (0, 1, 2, 3, 4, 21)),
-    ("EmWind",       33, (0, 26)),
-    ("DeepCo",       35, DRAWING),
-    ("MIM",          36, VIA),
-    ("EdgeSeal",     39, (0, 4)),
-    ("Substrate",    40, (0, 25)),
-    ("dfpad",        41, (0, 35, 36)),
-    ("ThickGateOx",  44, DRAWING),
-    ("PLDB",         45, DRAWING),
-    ("PWell",        46, (0, 1, 2, 3, 4, 21)),
-    ("IC",           48, DRAWING),
-    ("Via3",         49, VIA),
-    ("Metal4",       50, METAL),
-    ("HeatTrans",    51, DRAWING),
-    ("HeatRes",      52, DRAWING),
-    ("FBE",          54, DRAWING),
-    ("EmPoly",       55, DRAWING),
-    ("DigiSub",      60, DRAWING),
-    ("NoDRC",        62, DRAWING),
-    ("TEXT",         63, DRAWING),
-    ("Via4",         66, VIA),
-    ("Metal5",       67, METAL),
-    ("RadHard",      68, DRAWING),
-    ("MemCap",       69, DRAWING),
-    ("Varicap",      70, DRAWING),
-    ("IntBondVia",   72, DRAWING),
-    ("IntBondMet",   73, DRAWING),
-    ("DevBondVia",   74, DRAWING),
-    ("DevBondMet",   75, DRAWING),
-    ("DevTrench",    76, DRAWING),
-    ("Redist",       77, DRAWING),
-    ("GraphBot",     78, DRAWING),
-    ("GraphTop",     79, DRAWING),
-    ("AntVia1",      83, DRAWING),
-    ("AntMetal2",    84, DRAWING),
-    ("GraphCont",    85, DRAWING),
-    ("SiWG",         86, (0, 22, 23)),
-    ("SiGrating",    87, DRAWING),
-    ("SiNGrating",   88, DRAWING),
-    ("GraphPas",     89, DRAWING),
-    ("EmWind3",      90, DRAWING),
-    ("EmWiHV3",      91, DRAWING),
-    ("RedBuLay",     92, DRAWING),
-    ("SMOS",         93, DRAWING),
-    ("GraphPad",     97, DRAWING),
-    ("Polimide",     98, (0, 1, 2, 3)),
-    ("Recog",        99, (0, 2, 30, 31, 32, 33, 34, 35, 36, 37, 38, 39, 100)),
-    ("ColOpen",     101, DRAWING),
-    ("GraphMetal1", 109, (0, 22, 23, 24, 26)),
-    ("GraphMet1L",  110, (0, 22, 23, 24, 26)),
-    ("EXTBlock",    111, DRAWING),
-    ("NLDD",        112, DRAWING),
-    ("PLDD",        113, DRAWING),
-    ("NExt",        114, DRAWING),
-    ("PExt",        115, DRAWING),
-    ("NExtHV",      116, DRAWING),
-    ("PExtHV",      117, DRAWING),
-    ("GraphGate",   118, DRAWING),
-    ("SiNWG",       119, (0, 22, 23)),
-    ("MEMPAD",      124, DRAWING),
-    ("TopVia1",     125, VIA),
-    ("TopMetal1",   126, TOP_METAL),
-    ("INLDPWL",     127, DRAWING),
-    ("PolyRes",     128, (0, 1, 2, 3, 4)),
-    ("Vmim",        129, DRAWING),
-    ("nBuLayCut",   131, DRAWING),
-    ("AntMetal1",   132, DRAWING),
-    ("TopVia2",     133, VIA),
-    ("TopMetal2",   134, TOP_METAL),
-    ("SNSRing",     135, DRAWING),
-    ("Sensor",      136, DRAWING),
-    ("SNSArms",     137, DRAWING),
-    ("SNSCMOSVia",  138, DRAWING),
-    ("ColWind",     139, DRAWING),
-    ("FLM",         142, DRAWING),
-    ("HafniumOx",   143, DRAWING),
-    ("MEMVia",      145, DRAWING),
-    ("ThinFilmRes", 146, DRAWING),
-    ("RFMEM",       147, DRAWING),
-    ("NoRCX",       148, (0, 41, 42, 43, 44, 45, 46, 47, 48, 49, 50, 51, 52, 53,
-                          54, 55, 123, 124, 125, 126, 127, 300, 301)),
-    ("SNSBotVia",   149, DRAWING),
-    ("SNSTopVia",   151, DRAWING),
-    ("DeepVia",     152, DRAWING),
-    ("FGEtch",      153, DRAWING),
-    ("CtrGat",      154, DRAWING),
-    ("FGImp",       155, DRAWING),
-    ("EmWiHV",      156, DRAWING),
-    ("LBE",         157, DRAWING),
-    ("AlCuStop",    159, DRAWING),
-    ("NoMetFiller", 160, DRAWING),
-    ("prBoundary",  189, (0, 1, 4)),
-    ("Exchange0",   190, (0, 1, 2, 25)),
-    ("Exchange1",   191, (0, 1, 2, 25)),
-    ("Exchange2",   192, (0, 1, 2, 25)),
-    ("Exchange3",   193, (0, 1, 2, 25)),
-    ("Exchange4",   194, (0, 1, 2, 25)),
-    ("isoNWell",    257, DRAWING),
-)
 
-KNOWN = {(number, purpose) for _, number, purposes in KIT_LAYERS for purpose in purposes}
+def kit_layers(path=LAYER_TABLE):
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"the kit's layer table {path} is missing")
+    pairs = set()
+    for source in ElementTree.parse(path).getroot().iter("source"):
+        match = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source.text or "")
+        if not match:
+            raise ValueError(f"unread layer source {source.text!r} in {path}")
+        pairs.add((int(match[1]), int(match[2])))
+    if not pairs:
+        raise ValueError(f"no layers in {path}")
+    return pairs
+
+
+KNOWN = kit_layers()
 
 # drawing layers the rules read, as named in rule_decks/layers_def.drc
 ACTIV       = (1, 0)

@@ -202,3 +202,16 @@ def test_stream_map_read():
             mapped.add((int(words[-2]), int(words[-1])))
     assert mapped
     assert mapped <= layout_rules.KNOWN
+
+
+def test_layer_table_must_be_read(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        layout_rules.kit_layers(tmp_path / "absent.lyp")
+    garbled = tmp_path / "garbled.lyp"
+    garbled.write_text("<layer-properties><properties><source>Metal1</source></properties></layer-properties>")
+    with pytest.raises(ValueError, match="unread layer source"):
+        layout_rules.kit_layers(garbled)
+    table = tmp_path / "table.lyp"
+    table.write_text("<layer-properties><properties><source>8/0@1</source></properties>"
+                     "<properties><source>10/0</source></properties></layer-properties>")
+    assert layout_rules.kit_layers(table) == {(8, 0), (10, 0)}
