@@ -6,14 +6,15 @@
 ilium-track design notes
 ========================
 
-1 First cut
-===========
+1 Scope
+=======
 
-The first cut is the whole macro as transistors with the sequencer RTL
-co-simulated in Icarus. It is held to its function at the typical corner.
-Unless a note says otherwise, every figure below comes from
-``signoff run signoff/ilium_track.toml`` on the schematic (no layout is drawn),
-with the bench and corner named beside it.
+The macro is transistors throughout, with the sequencer RTL co-simulated in
+Icarus, and the core is drawn and extracted. The notes of section 3.1 to 3.10
+and section 5 come from the first cut, on the schematic, as
+``signoff run signoff/ilium_track.toml`` or the hand runs they name. Sections
+3.11 onward, 4, 6 and 7 come from the corner work, and each figure names its
+bench, its corner and whether the core was schematic or extracted.
 
 2 Operating point
 =================

@@ -63,8 +63,9 @@ The findings of the first review are listed in the following table.
      - medium
      - The replica's lower element is a diode PMOS matched to M1 in length and
        well, at an eighth of M1's density.
-     - headroom and track_hold benches at the sf and fs crossings, not run
-       yet (pending).
+     - headroom, fvf_loop and settle benches at the sf and fs crossings
+       (design notes, section 6.4); the sf crossing at 125 C misses headroom
+       at the sinks, listed in signoff/pending.
    * - R6
      - A low or changed COUNT raised READY too early or after a 5-bit wrap.
      - medium
@@ -79,7 +80,8 @@ The findings of the first review are listed in the following table.
      - Boost capacitor of 1 pF, protection cascode in the gate discharge
        path, device stress within the kit's ratings.
      - track_hold bench prints the largest VDS and VGS of the switch devices
-       (1.434 V at fast, schematic); switch runs in the design notes.
+       (1.378 V at fast on the schematic with the boost-plate capacitor of
+       F6); switch runs in the design notes.
    * - R8
      - Power-down current did not count the sequencer.
      - medium
