@@ -6,7 +6,7 @@ CONFIG      ?= signoff/ilium_track.toml
 CORE_CONFIG ?= signoff/track_hold_core.toml
 CORNER ?= tt
 
-.PHONY: all deps build typical test signoff check records crossings static clean
+.PHONY: all deps build typical test signoff check records crossings static model-records clean
 
 all: build
 
@@ -56,6 +56,11 @@ crossings: build
 
 static: build
 	python3 scripts/records.py static
+
+# The model bench at every corner, then the model's sweeps over frequency and
+# amplitude and its 4096-point spectra (doc/model_records.rst, doc/img).
+model-records: build
+	python3 scripts/model_records.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

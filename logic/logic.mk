@@ -28,7 +28,7 @@ logic_kit  = test -n "$(PDK_ROOT)" || { echo "logic.mk: PDK_ROOT is not set" >&2
 # Targets
 # ------------------------------------------------------------------------------
 
-.PHONY: cosim cells logic_floor
+.PHONY: cosim cells logic_floor sequencer-test
 
 cosim: $(SEQUENCER_COSIM)
 
@@ -54,6 +54,11 @@ $(SEQUENCER_CELLS): scripts/stdcell_spice.py $(SEQUENCER_MAP)
 	@$(call logic_need,$(PYTHON))
 	@$(logic_kit)
 	$(PYTHON) scripts/stdcell_spice.py $(SEQUENCER_MAP) $@
+
+# The testbenches run at the default FLOOR, whatever SEQUENCER_FLOOR says.
+sequencer-test:
+	@$(call logic_need,$(PYTHON))
+	$(PYTHON) benches/sequencer.py
 
 # An included fragment must not take the default goal of the top Makefile.
 .DEFAULT_GOAL := $(logic_default_goal)

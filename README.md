@@ -85,7 +85,7 @@ The drawn core is shown below (`make layout-image`).
 
 ## 4 Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off, installed with the machine image), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, Icarus Verilog, Yosys, GNU make and Python 3 with numpy, scipy, matplotlib, klayout and pytest. `signoff run` prints one verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending it prints SIGNOFF OPEN.
+The project needs these tools on the machine: `signoff` (the project's sign-off, installed with the machine image), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3 with numpy, scipy, matplotlib, klayout and pytest. `signoff run` prints one verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending it prints SIGNOFF OPEN.
 
 The main job installs the Python packages, builds the sequencer views and the core's GDS, runs the whole macro at the typical corner and writes its held spectrum to build/spectrum_tt.png:
 
