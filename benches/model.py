@@ -410,7 +410,7 @@ def main():
     print(f"tau_ns = {1e9 * p.tau:.4f}  # buffer.sp")
     print(f"c_hold_pf = {1e12 * p.c_hold:.4f}  # hold.sp")
     print(f"c_track_pf = {1e12 * p.c_track:.4f}  # hold.sp")
-    print(f"buffer_noise_uvrms = {1e6 * p.buffer_noise_vrms:.2f}  # hold.sp")
+    print(f"buffer_noise_uvrms = {1e6 * p.buffer_noise_vrms:.2f}  # hold.sp, differential")
     print(f"sampled_noise_uvrms = {1e6 * model.sampled_noise_vrms(p):.2f}  # model, differential")
     print(f"held_error_falling_mv = {1e3 * falling:.4f}  # steps.sp, full-scale step down")
     print(f"held_error_rising_mv = {1e3 * rising:.4f}  # steps.sp, full-scale step up")

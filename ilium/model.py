@@ -257,9 +257,10 @@ def clock_edges(parameters: Parameters, count, first=200e-9, clock_fall=10.55e-9
 
 
 def sampled_noise_vrms(parameters: Parameters) -> float:
-    """Differential rms of the sampled kT/C and the buffer's own noise."""
+    """Differential rms of the sampled kT/C of both sides and the buffers'
+    differential noise."""
     ktc = thermal_energy(parameters.temp_c) * parameters.c_track / parameters.c_hold ** 2
-    return float(np.sqrt(2 * (ktc + parameters.buffer_noise_vrms ** 2)))
+    return float(np.sqrt(2 * ktc + parameters.buffer_noise_vrms ** 2))
 
 
 def spectrum(parameters: Parameters, points=64, signal_bin=31, amplitude_dbfs=0.0,

@@ -117,7 +117,7 @@ def test_sampled_ktc_of_a_known_capacitor():
     assert model.sampled_noise_vrms(p) == pytest.approx(np.sqrt(2 * 1.380649e-23 * 300 / 1e-12),
                                                        rel=1e-6)
     doubled = parameters(temp_c=26.85, c_track=1e-12, c_hold=1e-12, buffer_noise_vrms=100e-6)
-    assert doubled.buffer_noise_vrms ** 2 * 2 == pytest.approx(
+    assert doubled.buffer_noise_vrms ** 2 == pytest.approx(
         model.sampled_noise_vrms(doubled) ** 2 - model.sampled_noise_vrms(p) ** 2)
 
 

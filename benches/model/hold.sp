@@ -1,10 +1,11 @@
-model hold: one side in hold, hold capacitances and buffer noise
+model hold: both sides in hold, hold capacitances and buffer noise
 * ==============================================================================
 * hold.sp   hold and tracking capacitance, buffer noise in hold
 * ==============================================================================
-* The hold node takes its DC level through a noiseless 10 Mohm resistor, so
-* the output noise is the buffer's alone. It is integrated from 12.2 kHz, the
-* bin spacing of a 4096-point record at 50 MS/s.
+* Each hold node takes its DC level through a noiseless 10 Mohm resistor, so
+* the differential output noise is the buffers' alone, with the shared bias's
+* noise cancelled between the sides as in the core. It is integrated from
+* 12.2 kHz, the bin spacing of a 4096-point record at 50 MS/s.
 
 .param vdd=1.2
 .param vcm=0.24
@@ -22,7 +23,7 @@ vhob  hob  0    0
 xbias vdd  0    iref en   pdb  nb   ns   ps   bias
 
 * ------------------------------------------------------------------------------
-* One side
+* Side under test and the other side
 * ------------------------------------------------------------------------------
 vin   ins  0    {vcm} ac 0
 rin   ins  in   100
@@ -37,13 +38,25 @@ xch6  hold_node 0 cap_cmim w=12.86u l=12.86u
 xbuf  vdd  0    hold_node out g g nb ns ps pdb fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 icap  0    hold_node dc 0 ac 0
+vino  inso 0    {vcm}
+rino  inso ino  100
+xswo  vdd  0    ino  hold_other tr trb ho hob bootstrap_switch
+rdco  inso hold_other 10meg noisy=0
+xco1  hold_other 0 cap_cmim w=12.86u l=12.86u
+xco2  hold_other 0 cap_cmim w=12.86u l=12.86u
+xco3  hold_other 0 cap_cmim w=12.86u l=12.86u
+xco4  hold_other 0 cap_cmim w=12.86u l=12.86u
+xco5  hold_other 0 cap_cmim w=12.86u l=12.86u
+xco6  hold_other 0 cap_cmim w=12.86u l=12.86u
+xbufo vdd  0    hold_other out_other go go nb ns ps pdb fvf_buffer
+xloado out_other 0 cap_cmim w=25.8u l=25.8u
 
 .control
 shell rm -f hold.raw
 set appendwrite
 
 * buffer noise in hold
-noise v(out) vin dec 20 12.207e3 1e10
+noise v(out,out_other) vin dec 20 12.207e3 1e10
 setplot noise1
 write hold.raw onoise_spectrum
 
