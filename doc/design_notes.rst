@@ -14,7 +14,9 @@ Icarus, and the core is drawn and extracted. The notes of section 3.1 to 3.10
 and section 5 come from the first cut, on the schematic, as
 ``signoff run signoff/ilium_track.toml`` or the hand runs they name. Sections
 3.11 onward, 4, 6 and 7 come from the corner work, and each figure names its
-bench, its corner and whether the core was schematic or extracted.
+bench, its corner and whether the core was schematic or extracted. Sections
+8 and 9 cover the model, the sequencer's testbench and its flow, with figures
+from the model, sequencer and flow benches of the whole run in CI.
 
 2 Operating point
 =================
@@ -50,7 +52,7 @@ their references sit near 0.2 V. The loop does not depend on the exact value.
 =================
 
 3.1 Reference switch could not pass IREF at ss, -40 C
-----------------------------------------------------
+-----------------------------------------------------
 
 Cause: the first IREF pin switches were NMOS with the gate at VDD. The
 reference node sits near 0.5 V, so at ss, -40 C and 1.14 V they had almost no
@@ -116,7 +118,7 @@ replica's lower end has two series switches, so that every static path holds
 two off devices. The pd_current bench now reads 3.03 uA (section 4.2).
 
 3.7 Two co-simulated sequencers in one run
------------------------------------------
+------------------------------------------
 
 Cause: the wake bench first held two macros, one for each PD phase. ngspice
 loads one Icarus model per run, and the second instance received no inputs.
@@ -527,3 +529,184 @@ xswp_gate) but does not translate a probe two levels down in a deck, so the
 track_hold deck saves both names of the switch's nodes and its post reads the
 one that exists, and the settle deck probes only nets at the core's own level
 (the hold nodes and node G).
+
+8 Model
+=======
+
+8.1 Equations
+-------------
+
+ilium/model.py computes the held differential output of one sample at a time
+from figures that block benches give at the same corner. For each side and
+each hold edge at time t0 (falling CLK crossing) it takes these steps.
+
+1. Tracking. The hold node follows the input through the source and the
+   switch, (Rs + Ron(h)) Ct dh/dt = vin(t) - h, from the start of the track
+   phase to the instant t0 + a(vin), where a is the aperture.
+2. Pedestal. The sampled value is s = h + p(h), with p the held step at the
+   hold edge against a DC input.
+3. Step terms. The track phase opens with a jump of the input from the last
+   sample's value v0 to the present value v1. The hold node at the sampling
+   instant is s + m(v0, v1) and the output is B(s + m) + e(v0, v1) - vin'(t0)
+   l(vin), with B the buffer's static transfer, m and e the step tables and l
+   the output lag per unit of input slope.
+4. Noise. Gaussian noise of variance 2 kT Ct / Ch^2 + vb^2, with vb the
+   buffers' differential noise from .noise, is added for SNDR.
+
+The aperture holds the switch's own turn-off and the move of the floating
+hold node that follows the buffer's lag behind a moving input. Node X lags a
+ramp by edge_lag at the hold edge, and a share k of its later move reaches the
+hold node, which gives k/(1 - k) of the lag (coupling_share, model bench). At
+tt the lag is 168.7 ps and the coupling ratio 0.379, so about 103 ps of the
+347 ps aperture come from the coupling.
+
+8.2 Block benches
+-----------------
+
+The model bench (benches/model.py, command bench model) runs the decks in the
+following table at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+with bias, clock_phases, bootstrap_switch and fvf_buffer as schematics, and
+writes model_parameters.json beside them.
+
+=============  ==========================================  ========================================
+Deck           Circuit and stimulus                        Parameters
+=============  ==========================================  ========================================
+switch.sp      both sides with clock phases and bias,      Ron(v), p(v), a(v), l(v), coupling
+               nine levels, a 50 uA track current, two     ratio k, track time
+               ramps at the full-scale slope, a 20 fC
+               kick on the output
+buffer.sp      one buffer on the hold units through        B(v), gain, output resistance, time
+               120 ohm, DC sweeps with 0 and 20 uA load,   constant tau
+               a 5 mV step
+hold.sp        both sides in hold, .noise and .ac          Ch, Ct, vb
+steps.sp       both sides through their switches, every    m(v0, v1), e(v0, v1)
+               ordered pair of nine levels once
+=============  ==========================================  ========================================
+
+The other side of switch.sp and steps.sp runs on the mirrored input,
+2 vcm - vin. A first cut drove one side and read the coupling ratio as 0.48
+and the held error of a full-scale step as 2.9 mV, because that side's steps
+kicked the shared bias lines with nothing to cancel them. With both sides the
+ratio is 0.379 at tt, against 0.370 in the settle bench on the schematic.
+
+The same command then runs the track_hold deck on the same schematic cells,
+takes its 64 held samples at bin 31 as the track_hold bench does, and prints
+sfdr_error_db, the absolute difference of the model's SFDR (noise-free, as
+the transient is) from the transistors'.
+
+8.3 Agreement
+-------------
+
+The following table gives the model bench at each corner in the whole
+``signoff run signoff/ilium_track.toml`` of CI on commit dee783e (schematic
+cells).
+
+==========  ===========  ==========  ==========  ===============  ==========
+Corner      Transistor   Model SFDR  Difference  Model SNDR       Model
+            SFDR (dB)    (dB)        (dB)        (dB, 64 / 4096)  settling
+                                                                  (mV)
+==========  ===========  ==========  ==========  ===============  ==========
+tt          62.94        60.59       2.35        59.5 / 58.7      1.88
+slow        55.37        56.59       1.22        56.3 / 55.5      5.75
+fast        59.47        58.26       1.21        57.5 / 57.1      0.83
+slow_cold   59.66        54.37       [5.29]      54.3 / 54.0      1.98
+==========  ===========  ==========  ==========  ===============  ==========
+
+The model's settling column is the differential error of a full-scale step
+from the step tables, which the settle bench reads as 1.30 mV (tt) and
+6.11 mV (slow) on the schematic. At slow_cold the aperture rises from 380 ps
+to 462 ps over the top fifth of the range, where M2 is within 22 mV of triode
+and its ramp overshoots the range by 80 mV, and the model's third harmonic
+is 5.3 dB above the transistors'. The row stays in signoff/pending.
+
+8.4 Attempts on the agreement row
+---------------------------------
+
+The following table lists the attempts, each against the version before it,
+with the model bench's figures at the corners run.
+
+==  ==============================================  ====================================
+No  Change                                          Model against transistors (dB)
+==  ==============================================  ====================================
+1   one side, step tables with the hold node        6.6 at tt (model 69.5, after the
+    driven, coupling ratio and a ramp lag of the    static transfer was swept below the
+    small-step time constant                        range, which had clipped it at 33.6)
+2   step tables through the switch, hold node       5.35 at tt
+    floating after the edge
+3   aperture from ramps of 10 mV/ns, then 5 mV/ns   2.97 at tt with 10 mV/ns; 0.69 tt,
+    with the tables extended past their ends        6.41 slow, 1.98 fast, 5.26 slow_cold
+4   ramps at the slope of the full-scale tone at    0.21 tt, 8.34 slow, 1.59 fast,
+    each level                                      5.12 slow_cold
+5   both sides driven, the other on the mirrored    2.35 tt, 1.22 slow, 1.21 fast,
+    input (the design)                              5.29 slow_cold
+6   ramps kept within 10 mV of the range            10.5 tt, 2.02 slow, 6.88 fast,
+                                                    9.09 slow_cold
+==  ==============================================  ====================================
+
+Attempt 6 shortened the ramps at the ends of the range so much that their
+slope no longer set the held value, and it was dropped.
+
+8.5 Planted circuit fault
+-------------------------
+
+tests/faults/ib_mirror_slip.patch draws the mirror unit of the Ib reference
+twice as wide, so each Ib sink carries half its current. It is a [[fault]]
+on phase_margin, which it fails at slow_cold (54.02 degrees against 55 in a
+run of the fvf_loop bench on a patched copy). The model bench
+(``signoff sim ... model --corner tt``) on a patched copy gives the figures in
+the following table, against the design in the CI run.
+
+=========================  ========  ============
+Figure (model bench, tt)   Design    With fault
+=========================  ========  ============
+output_resistance_ohm      22.16     31.88
+tau_ns                     0.464     0.597
+edge_lag_ps                168.7     281.4
+aperture_ps                347.3     435.1
+transistor_sfdr_db         62.94     52.69
+model_sfdr_db              60.59     58.24
+=========================  ========  ============
+
+The model follows the fault's direction but not its size (5.55 dB apart),
+because half the current in M1 also deepens the large-signal recovery that
+the step tables and the ramps linearise.
+
+The architecture planned a one-unit hold capacitor as this fault. The core is
+drawn, so a patch to its schematic is no longer simulated by the benches that
+hold it, and the fault was moved to the bias, which stays schematic.
+
+8.6 Records
+-----------
+
+``make model-records`` runs the model bench at every corner and then
+scripts/model_records.py, which sweeps the model over bins 1 to 31 of 64 and
+over -40 dBFS to 0 dBFS, and takes 4096-point spectra at tt and at the corner
+of least SFDR. It writes doc/model_records.rst and the plots
+doc/img/model_sfdr_frequency.png, model_sfdr_amplitude.png and
+model_spectrum_4096.png. Misses are printed in brackets there.
+
+9 Sequencer testbench and flow
+==============================
+
+The sequencer bench runs logic/tb/wake_sequencer_tb.sv and the reset test in
+Icarus (benches/sequencer.py). In the CI run on commit dee783e the testbench
+reads failures = 0 and the reset test reset_unknown_outputs = 0. The planted fault
+tests/faults/ready_early.patch raises READY one edge early. On a patched
+copy, benches/sequencer.py run by hand gives failures = 437, and the faults
+check of the CI run finds sequencer_bench failed with it.
+
+The flow bench runs the stock OpenROAD flow on the sequencer for
+sg13g2_stdcell (logic/flow, section 8 of logic/README.md) and times the
+routed result once at each corner. In the same run it reads
+route_violations = 0, setup_slack_ns = 11.4612 (the PD bound to BIAS_EN at
+slow) and hold_slack_ns = 0.1399 (a register path at fast). The flow takes
+about two minutes.
+
+The pd_current bench keeps the netlist that yosys maps on the typical Liberty
+(build/logic/wake_sequencer_mapped.v) instead of the flow's synthesis. The
+flow's 1_2_yosys.v is the same pre-layout mapping of the same RTL, so it
+would count the same leakage. The routed 6_final.v adds port buffers, hold
+delay cells and clock buffers (81 cells against 61), but clock tree
+synthesis leaves one inverter output unconnected, which
+scripts/stdcell_spice.py rejects, and the flow would make the cells target
+wait two minutes. The leakage of those 20 cells is not counted in pd_current.

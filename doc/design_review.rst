@@ -72,7 +72,8 @@ The findings of the first review are listed in the following table.
      - COUNT is latched at the release, READY rises when the counter reaches
        the larger of COUNT and a floor, by a greater-or-equal compare.
      - wake bench at the floor with PD before and after a rising CLK edge;
-       the self-checking sequencer testbench is pending.
+       sequencer bench (self-checking testbench over every COUNT and reset
+       test) with the planted fault tests/faults/ready_early.patch.
    * - R7
      - A 0.4 pF boost capacitor gave too little gate drive and a large
        resistance spread.
@@ -94,7 +95,10 @@ The findings of the first review are listed in the following table.
      - medium
      - 2kT Ctrack/Chold^2 with both capacitances measured by .ac at the
        corner.
-     - hold_noise bench; the one-unit fault is pending with the model.
+     - hold_noise bench. The one-unit fault was not planted, because the core
+       is drawn and a patch to its schematic is not simulated. The circuit
+       fault that moves the model is the Ib mirror slip (design notes,
+       section 8.5).
    * - R10
      - A single fixed sink would carry the varying shifter current and starve
        M1.

@@ -1,0 +1,203 @@
+.. ==============================================================================
+.. datasheet.rst   ilium-track track-and-hold macro datasheet
+.. ==============================================================================
+
+=======================================
+ilium-track differential track-and-hold
+=======================================
+
+1 Description
+=============
+
+ilium-track is a differential track-and-hold macro for a 10-bit SAR ADC on
+IHP SG13G2 with the 1.2 V sg13_lv devices. It samples at 50 MS/s from one
+supply of 1.14 V to 1.26 V over -40 C to 125 C. Each side has a bootstrapped
+NMOS switch that samples onto 1.5 pF of cap_cmim, followed by a PMOS flipped
+voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's level
+shifter takes its current from a replica branch, so the shift follows the
+supply and the PMOS thresholds. A power-down input stops every static current
+path, and a wake-up sequencer raises READY a set number of clock cycles after
+PD falls, ahead of the first good held sample.
+
+Every figure in this datasheet names its source: the Python model
+(ilium/model.py, parameters from block benches at the same corner), the
+schematic, or the extracted layout of the core (both switches, the hold
+capacitors and both buffers, with bias and clock_phases as schematics).
+
+2 Block diagram
+===============
+
+::
+
+                    IREF 20 uA       PD      COUNT[4:0]
+                       |              |          |
+                 +-----v-----+ BIAS_EN +---------v--------+
+                 |   bias    |<--------| wake_sequencer   |---> READY
+                 +--+--+--+--+         +---------^--------+
+               NB NS PS |  |                     |
+   CLK --------+--------|--|---------------------+
+               |        |  |
+        +------v------+ |  |   TRACK, HOLD
+        | clock_phases|-|--|-----------------+
+        +-------------+ |  |                 |
+                        v  v                 v
+   INP --100R--> [bootstrap_switch] --HP--+--> [fvf_buffer] --> OUTP (1 pF)
+                                     Ch 1.5 pF
+   INN --100R--> [bootstrap_switch] --HN--+--> [fvf_buffer] --> OUTN (1 pF)
+                                     Ch 1.5 pF
+
+3 Pins
+======
+
+The macro has the pins in the following table.
+
+==========  ==============  ==================================  ==================================
+Pin         Direction       Level                               Function
+==========  ==============  ==================================  ==================================
+VDD, VSS    supply          1.14 V to 1.26 V                    analog and logic supply, ground
+INP, INN    analog input    0.24 V common mode, 0.8 Vpp diff.   inputs, each through 100 ohm
+OUTP, OUTN  analog output   0.51 V to 0.91 V                    held outputs, 1 pF each
+CLK         logic input     VDD                                 50 MHz, hold edge on the fall
+PD          logic input     VDD                                 power-down, active high
+IREF        analog input    20 uA into the pin                  reference current
+COUNT[4:0]  logic input     VDD                                 wake-up count in CLK cycles
+READY       logic output    VDD                                 high from the end of the count
+==========  ==============  ==================================  ==================================
+
+4 Operating conditions
+======================
+
+The macro is specified over the conditions in the following table. The
+corners of the electrical characteristics are tt (1.2 V, 27 C), slow (ss,
+1.14 V, 125 C, high R and C), fast (ff, 1.26 V, -40 C, low R and C) and
+slow_cold (ss, 1.14 V, -40 C, high R and C).
+
+==============================  =====================  ======================================
+Condition                       Value                  Note
+==============================  =====================  ======================================
+Supply VDD                      1.14 V to 1.26 V
+Temperature                     -40 C to 125 C
+Sample clock                    50 MHz                 100 ps edges through 50 ohm in benches
+Input common mode               0.24 V
+Input swing                     0.8 Vpp differential   0.04 V to 0.44 V on each side
+Source resistance               100 ohm per side
+Load                            1 pF per side          SAR DAC
+Reference current               20 uA                  switched off by the system in sleep
+==============================  =====================  ======================================
+
+5 Electrical characteristics
+============================
+
+.. include:: datasheet_tables.rst
+
+The model's figures at each corner are given in the following table (model
+bench of the same run, block benches and transistor run on the schematic
+cells). SFDR is taken from the noise-free held record, and SNDR with the
+sampled kT/C and the buffers' .noise added at the corner's temperature.
+Figures in brackets miss the limit of their row.
+
+==========  ===============  ===============  ===============  ==========  ==========  ==========
+Corner      Transistor SFDR  Model SFDR       Model SNDR       Difference  Model       Model
+            (dB, 64 points)  (dB, 64 / 4096)  (dB, 64 / 4096)  (dB)        noise (uV)  settling
+                                                                                       (mV)
+==========  ===============  ===============  ===============  ==========  ==========  ==========
+tt          62.94            (60.59 / 60.66)  59.45 / 58.65    2.35        198.7       (1.88)
+slow        55.37            (56.59 / 56.58)  56.26 / 55.50    1.22        212.0       (5.75)
+fast        59.47            (58.26 / 58.27)  57.50 / 57.08    1.21        191.4       (0.83)
+slow_cold   59.66            (54.37 / 54.40)  54.32 / 53.98    (5.29)      163.5       (1.98)
+==========  ===============  ===============  ===============  ==========  ==========  ==========
+
+The transistor column is the model bench's own whole-macro run on the
+schematic cells, so it differs a little from the track_hold row, which holds
+the extracted core. The 4096-point figures are at bin 1983 (24.21 MHz). The
+model's settling is the differential error of a full-scale step from its step
+tables.
+
+6 Typical curves
+================
+
+The model's 4096-point spectrum of a full-scale 24.2 MHz input at tt and at
+its corner of least SFDR (``make model-records``):
+
+.. image:: img/model_spectrum_4096.png
+
+The model's SFDR against input frequency and amplitude at every corner
+(``make model-records``, tables in model_records.rst):
+
+.. image:: img/model_sfdr_frequency.png
+
+.. image:: img/model_sfdr_amplitude.png
+
+The settle waveform of a full-scale step at tt on the extracted core (settle
+bench, ``make records``). The dashed lines mark the hold edge and the
+sampling instant 8 ns later.
+
+.. image:: img/settle_tt.png
+
+The FVF loop gain at tt with the loop broken at the gate of M2 (fvf_loop
+bench, schematic, ``make records``):
+
+.. image:: img/loop_tt.png
+
+7 Power-down and wake-up
+========================
+
+A high PD clears the sequencer, turns BIAS_EN low and clamps every bias gate
+to its rail. The supply current in power-down is in the table of section 5
+(pd_current, fast corner at 125 C, with the sequencer as kit standard-cell
+transistors). BIAS_EN follows PD without a register, so the bias settles while
+the counter waits. READY rises on CLK edge N + 2 after edge 0, the first
+rising edge that samples PD low, with N = max(COUNT, 5). The following table
+gives READY by COUNT at 50 MHz, from PD falling.
+
+============  ====  ==================  ==============================
+COUNT         N     READY on edge       PD falling to READY (ns)
+============  ====  ==================  ==============================
+0 to 5        5     7                   140 to 160
+6             6     8                   160 to 180
+7             7     9                   180 to 200
+8             8     10                  200 to 220
+16            16    18                  360 to 380
+31            31    33                  660 to 680
+============  ====  ==================  ==============================
+
+The wake-up row takes the least COUNT. PD falling to the first good held
+sample after READY and that sample's error against steady state are in the
+table of section 5 (wake bench, extracted core, PD falling just before and
+just after a rising CLK edge). The sequencer's own testbench checks READY
+against COUNT for every COUNT from 0 to 31 (sequencer bench, RTL).
+
+8 Layout
+========
+
+The core is drawn by layout/track_hold_core.tcl from the kit's device
+generators, with the two sides mirrored about the vertical axis and the
+twelve hold units in one common-centroid array. It measures 220.6 um by
+224.8 um (49,586 um2), has no DRC error and matches its schematic in LVS
+(``signoff run signoff/track_hold_core.toml``). The bias, the clock phases
+and the sequencer are not drawn. The sequencer is placed and routed alone by
+the kit's stock flow (flow bench).
+
+.. image:: img/layout_core.png
+
+9 Rows not met
+==============
+
+The rows in the following table are not met. Each stays in signoff/pending
+with the attempts recorded in the design notes, and the figures are from the
+run of section 5.
+
+=============================  ===============  =====================  =====================  ==============
+Row                            Limit            Best figure            Worst figure           Source
+=============================  ===============  =====================  =====================  ==============
+SFDR at 24.21875 MHz           at least 62 dB   62.92 dB, tt (met)     55.55 dB, slow         extracted core
+Settling 8 ns after the edge   at most 0.4 mV   0.458 mV, fast         8.21 mV, slow          extracted core
+Model against transistors      at most 3 dB     1.21 dB, fast          5.29 dB, slow_cold     model
+SFDR, stretch                  at least 68 dB   62.92 dB, tt           55.55 dB, slow         extracted core
+Feedthrough, stretch           at most -66 dBc  -44.25 dBc, slow_cold  -42.86 dBc, fast       extracted core
+=============================  ===============  =====================  =====================  ==============
+
+The headroom row is met at the four corners but misses at the crossings ff
+and sf at 125 C (-70.9 mV worst, crossing run in the design notes), and the
+specification's cascode Ib source and the interdigitated M1 devices are not
+built as asked. Both are listed in signoff/pending.
