@@ -43,7 +43,8 @@ TRACK_CURRENT = 50e-6
 KICK = (96.55e-9, 97.05e-9)
 RAMP_CENTRES = (30.55e-9, 70.55e-9)
 RAMP_BEFORE, RAMP_AFTER = 4e-9, 2e-9
-LEAST_SLOPE = 5e6
+SEGMENT_POINTS = 25
+TURN = 80.0
 FULL_SCALE, TONE = 0.2, 24.21875e6
 
 # Track-and-hold run, as the track_hold bench takes it
@@ -163,33 +164,35 @@ def staircase(folder):
 # Parameters from the block benches
 # ------------------------------------------------------------------------------
 
-def ramp_slopes():
-    """Slope of the full-scale tone as it passes each level, so that each
-    level is tried at the slope a full-scale input has there, and no less
-    than a floor at the ends of the range, where the tone turns."""
-    offset = np.minimum(np.abs(SWITCH_LEVELS - VCM), FULL_SCALE)
-    return np.maximum(2 * np.pi * TONE * np.sqrt(FULL_SCALE ** 2 - offset ** 2), LEAST_SLOPE)
-
-
-def ramp(level, slope, sign):
-    """Start and end of one ramp through a level, and their times from the
-    hold edge. The ramps at the ends of the range run a little beyond it."""
-    return level - sign * slope * RAMP_BEFORE, level + sign * slope * RAMP_AFTER, RAMP_BEFORE, RAMP_AFTER
+def segment(level, sign):
+    """The stretch of a 24.2 MHz tone that passes the level at the hold edge,
+    rising (sign 1) or falling (sign -1), from RAMP_BEFORE ahead of the edge
+    to RAMP_AFTER behind it, and its slope at the edge. The tone is the
+    full-scale one, or a little larger near the ends of the range, so that
+    every level is passed at 80 degrees of phase or less and has a slope."""
+    amplitude = max(FULL_SCALE, abs(level - VCM) / np.sin(np.radians(TURN)))
+    phase = np.arcsin((level - VCM) / amplitude)
+    if sign < 0:
+        phase = np.pi - phase
+    omega = 2 * np.pi * TONE
+    times = np.linspace(-RAMP_BEFORE, RAMP_AFTER, SEGMENT_POINTS)
+    values = VCM + amplitude * np.sin(phase + omega * times)
+    return times, values, amplitude * omega * np.cos(phase)
 
 
 def switch_input(folder):
-    """Nine levels, each with a rising ramp through the level at the hold
-    edge of its second period and a falling one at that of its fourth."""
+    """Nine levels, each passed by a rising stretch of the tone at the hold
+    edge of its second period and by a falling one at that of its fourth."""
     points = [(0.0, SWITCH_LEVELS[0])]
-    for index, (level, slope) in enumerate(zip(SWITCH_LEVELS, ramp_slopes())):
+    for index, level in enumerate(SWITCH_LEVELS):
         base = LEVEL_START + LEVEL_SPAN * index
         if index:
             points += [(base, SWITCH_LEVELS[index - 1]), (base + STEP_EDGE, level)]
         for centre, sign in zip(RAMP_CENTRES, (1, -1)):
-            start, stop, before, after = ramp(level, slope, sign)
-            points += [(base + centre - 10.55e-9, level), (base + centre - 10.45e-9, start),
-                       (base + centre - before, start), (base + centre + after, stop),
-                       (base + centre + 8.4e-9, stop), (base + centre + 8.5e-9, level)]
+            times, values, _ = segment(level, sign)
+            points += [(base + centre - 10.55e-9, level), (base + centre - 10.45e-9, values[0])]
+            points += [(base + centre + time, value) for time, value in zip(times, values)]
+            points += [(base + centre + 8.4e-9, values[-1]), (base + centre + 8.5e-9, level)]
     (folder / "switch_input.inc").write_text(sources("vin ins", "vinn inso", points))
 
 
@@ -239,19 +242,20 @@ def switch_figures(folder, vdd):
 
 
 def ramp_figures(switch, parameters):
-    """Sampling instant and output lag from each level's two ramps. Each ramp
-    starts with a step as its track phase opens, so the step tables' share is
-    taken out first. The instant is seen at the sampling instant,
-    so the hold node's move after the edge is in it, and the lag of the
-    tracking RC is taken out because the model integrates that RC itself."""
+    """Sampling instant and output lag from each level's two stretches of the
+    tone. Each starts with a step as its track phase opens, so the step
+    tables' share is taken out first. Both stretches bend alike, so their
+    difference holds the slope alone. The instant is seen at the sampling
+    instant, so the hold node's move after the edge is in it, and the lag of
+    the tracking RC is taken out because the model integrates that RC itself."""
     p = parameters
     aperture, output_lag, edge_lag = [], [], []
-    for level, slope, resistance, reading in zip(SWITCH_LEVELS, ramp_slopes(),
-                                                 switch["switch_resistance"], switch["ramps"]):
+    for level, resistance, reading in zip(SWITCH_LEVELS, switch["switch_resistance"], switch["ramps"]):
         node, error, at_edge = {}, {}, {}
+        slope = segment(level, 1)[2]
         for name, sign in (("up", 1), ("down", -1)):
             value = reading[name]
-            start = ramp(level, slope, sign)[0]
+            start = segment(level, sign)[1][0]
             node[name] = value["node"] - model.step_table(p, "hold_move", level, start)
             error[name] = (value["output"] - model.transfer(p, value["node"])
                            - model.step_table(p, "held_error", level, start))

@@ -4,14 +4,14 @@ model switch: one side on nine input levels, switch resistance, pedestal, sampli
 * ==============================================================================
 * The input source vin comes from switch_input.inc, which the model bench
 * writes beside this deck. Each of nine input levels lasts five clock periods.
-* Period 1 settles at the level. In period 2 the input ramps up through the
-* level at the hold edge, and in period 4 down, at the slope that a
-* full-scale 24.2 MHz input has at that level, which gives the sampling
-* instant. Period 3 drives 50 uA into the hold node while tracking
-* (switch resistance) and gives the pedestal, and period 5 puts 20 fC on the
-* output (the share of a move of node X that reaches the hold node). The
-* other side runs on the mirrored input, 2 vcm - vin, so that the two sides
-* kick the shared bias and clock lines against each other as in the core.
+* Period 1 settles at the level. In period 2 the input rises through the
+* level at the hold edge, and in period 4 falls, each as a stretch of a
+* full-scale 24.2 MHz tone, which gives the sampling instant. Period 3 drives
+* 50 uA into the hold node while tracking (switch resistance) and gives the
+* pedestal, and period 5 puts 20 fC on the output (the share of a move of
+* node X that reaches the hold node). The other side runs on the mirrored
+* input, 2 vcm - vin, so that the two sides kick the shared bias and clock
+* lines against each other as in the core.
 
 .param vdd=1.2
 .param vcm=0.24
