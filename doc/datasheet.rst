@@ -101,10 +101,10 @@ Corner      Transistor SFDR  Model SFDR       Model SNDR       Difference  Model
             (dB, 64 points)  (dB, 64 / 4096)  (dB, 64 / 4096)  (dB)        noise (uV)  settling
                                                                                        (mV)
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
-tt          62.94            (60.59 / 60.66)  59.45 / 58.65    2.35        198.7       (1.88)
-slow        55.37            (56.59 / 56.58)  56.26 / 55.50    1.22        212.0       (5.75)
-fast        59.47            (58.26 / 58.27)  57.50 / 57.08    1.21        191.4       (0.83)
-slow_cold   59.66            (54.37 / 54.40)  54.32 / 53.98    (5.29)      163.5       (1.98)
+tt          62.94            (61.85 / 61.92)  60.17 / 59.43    1.09        198.7       (1.87)
+slow        55.37            (59.47 / 59.45)  58.56 / 57.58    (4.10)      212.0       (5.75)
+fast        59.47            (58.43 / 58.44)  57.57 / 57.23    1.04        191.4       (0.83)
+slow_cold   59.66            (59.67 / 59.72)  59.10 / 58.52    0.02        163.5       (1.98)
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
 
 The transistor column is the model bench's own whole-macro run on the
@@ -192,7 +192,7 @@ Row                            Limit            Best figure            Worst fig
 =============================  ===============  =====================  =====================  ==============
 SFDR at 24.21875 MHz           at least 62 dB   62.92 dB, tt (met)     55.55 dB, slow         extracted core
 Settling 8 ns after the edge   at most 0.4 mV   0.458 mV, fast         8.21 mV, slow          extracted core
-Model against transistors      at most 3 dB     1.21 dB, fast          5.29 dB, slow_cold     model
+Model against transistors      at most 3 dB     0.02 dB, slow_cold     4.10 dB, slow          model
 SFDR, stretch                  at least 68 dB   62.92 dB, tt           55.55 dB, slow         extracted core
 Feedthrough, stretch           at most -66 dBc  -44.25 dBc, slow_cold  -42.86 dBc, fast       extracted core
 =============================  ===============  =====================  =====================  ==============

@@ -557,8 +557,8 @@ The aperture holds the switch's own turn-off and the move of the floating
 hold node that follows the buffer's lag behind a moving input. Node X lags a
 ramp by edge_lag at the hold edge, and a share k of its later move reaches the
 hold node, which gives k/(1 - k) of the lag (coupling_share, model bench). At
-tt the lag is 168.7 ps and the coupling ratio 0.379, so about 103 ps of the
-347 ps aperture come from the coupling.
+tt the lag is 179.4 ps and the coupling ratio 0.379, so about 110 ps of the
+353 ps aperture come from the coupling.
 
 8.2 Block benches
 -----------------
@@ -572,9 +572,10 @@ writes model_parameters.json beside them.
 Deck           Circuit and stimulus                        Parameters
 =============  ==========================================  ========================================
 switch.sp      both sides with clock phases and bias,      Ron(v), p(v), a(v), l(v), coupling
-               nine levels, a 50 uA track current, two     ratio k, track time
-               ramps at the full-scale slope, a 20 fC
-               kick on the output
+               nine levels, a 50 uA track current, a       ratio k, track time
+               rising and a falling stretch of the
+               full-scale tone through each level, a
+               20 fC kick on the output
 buffer.sp      one buffer on the hold units through        B(v), gain, output resistance, time
                120 ohm, DC sweeps with 0 and 20 uA load,   constant tau
                a 5 mV step
@@ -598,7 +599,7 @@ the transient is) from the transistors'.
 -------------
 
 The following table gives the model bench at each corner in the whole
-``signoff run signoff/ilium_track.toml`` of CI on commit dee783e (schematic
+``signoff run signoff/ilium_track.toml`` of CI on commit 3bbfa5a (schematic
 cells).
 
 ==========  ===========  ==========  ==========  ===============  ==========
@@ -606,18 +607,19 @@ Corner      Transistor   Model SFDR  Difference  Model SNDR       Model
             SFDR (dB)    (dB)        (dB)        (dB, 64 / 4096)  settling
                                                                   (mV)
 ==========  ===========  ==========  ==========  ===============  ==========
-tt          62.94        60.59       2.35        59.5 / 58.7      1.88
-slow        55.37        56.59       1.22        56.3 / 55.5      5.75
-fast        59.47        58.26       1.21        57.5 / 57.1      0.83
-slow_cold   59.66        54.37       [5.29]      54.3 / 54.0      1.98
+tt          62.94        61.85       1.09        60.2 / 59.4      1.87
+slow        55.37        59.47       [4.10]      58.6 / 57.6      5.75
+fast        59.47        58.43       1.04        57.6 / 57.2      0.83
+slow_cold   59.66        59.67       0.02        59.1 / 58.5      1.98
 ==========  ===========  ==========  ==========  ===============  ==========
 
 The model's settling column is the differential error of a full-scale step
 from the step tables, which the settle bench reads as 1.30 mV (tt) and
-6.11 mV (slow) on the schematic. At slow_cold the aperture rises from 380 ps
-to 462 ps over the top fifth of the range, where M2 is within 22 mV of triode
-and its ramp overshoots the range by 80 mV, and the model's third harmonic
-is 5.3 dB above the transistors'. The row stays in signoff/pending.
+6.11 mV (slow) on the schematic. At slow the hold node's third harmonic has
+the transistors' phase but is 3.7 dB smaller. The step tables are taken with
+the input flat after each step, while the tone keeps moving the input the way
+it jumped, which deepens the falling side's stalled recovery (section 6.3).
+The row stays in signoff/pending.
 
 8.4 Attempts on the agreement row
 ---------------------------------
@@ -638,13 +640,20 @@ No  Change                                          Model against transistors (d
 4   ramps at the slope of the full-scale tone at    0.21 tt, 8.34 slow, 1.59 fast,
     each level                                      5.12 slow_cold
 5   both sides driven, the other on the mirrored    2.35 tt, 1.22 slow, 1.21 fast,
-    input (the design)                              5.29 slow_cold
+    input                                           5.29 slow_cold
 6   ramps kept within 10 mV of the range            10.5 tt, 2.02 slow, 6.88 fast,
                                                     9.09 slow_cold
+7   stretches of the full-scale tone in place of    1.09 tt, 4.10 slow, 1.04 fast,
+    the ramps, from 5 (the design)                  0.02 slow_cold
 ==  ==============================================  ====================================
 
 Attempt 6 shortened the ramps at the ends of the range so much that their
-slope no longer set the held value, and it was dropped.
+slope no longer set the held value, and it was dropped. In attempt 5 the
+ramps near the top of the range started up to 80 mV above it, where M2 leaves
+saturation at slow_cold, which a full-scale input never does. The stretches
+of the tone stay within the range and bend as the input does, and both
+stretches through a level bend alike, so their difference still gives the
+slope's share alone.
 
 8.5 Planted circuit fault
 -------------------------
@@ -653,23 +662,27 @@ tests/faults/ib_mirror_slip.patch draws the mirror unit of the Ib reference
 twice as wide, so each Ib sink carries half its current. It is a [[fault]]
 on phase_margin, which it fails at slow_cold (54.02 degrees against 55 in a
 run of the fvf_loop bench on a patched copy). The model bench
-(``signoff sim ... model --corner tt``) on a patched copy gives the figures in
-the following table, against the design in the CI run.
+(``signoff sim signoff/ilium_track.toml model --corner tt``) on a patched copy
+of commit 3bbfa5a gives the figures in the following table, against the
+design in the CI run.
 
 =========================  ========  ============
 Figure (model bench, tt)   Design    With fault
 =========================  ========  ============
 output_resistance_ohm      22.16     31.88
 tau_ns                     0.464     0.597
-edge_lag_ps                168.7     281.4
-aperture_ps                347.3     435.1
+edge_lag_ps                179.4     288.7
+aperture_ps                353.1     436.2
+model_settle_error_mv      1.87      3.98
 transistor_sfdr_db         62.94     52.69
-model_sfdr_db              60.59     58.24
+model_sfdr_db              61.85     61.32
 =========================  ========  ============
 
-The model follows the fault's direction but not its size (5.55 dB apart),
-because half the current in M1 also deepens the large-signal recovery that
-the step tables and the ramps linearise.
+The model follows the fault in the output resistance, the time constant, the
+lag and the settling, but its SFDR moves by 0.5 dB where the transistors'
+moves by 10.3 dB. The aperture grows with the lag but hardly changes with the
+level, and half the current in M1 deepens the large-signal recovery that the
+step tables miss (section 8.3).
 
 The architecture planned a one-unit hold capacitor as this fault. The core is
 drawn, so a patch to its schematic is no longer simulated by the benches that
@@ -689,7 +702,7 @@ model_spectrum_4096.png. Misses are printed in brackets there.
 ==============================
 
 The sequencer bench runs logic/tb/wake_sequencer_tb.sv and the reset test in
-Icarus (benches/sequencer.py). In the CI run on commit dee783e the testbench
+Icarus (benches/sequencer.py). In the CI run on commit 3bbfa5a the testbench
 reads failures = 0 and the reset test reset_unknown_outputs = 0. The planted fault
 tests/faults/ready_early.patch raises READY one edge early. On a patched
 copy, benches/sequencer.py run by hand gives failures = 437, and the faults

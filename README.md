@@ -2,7 +2,7 @@
 
 ilium-track is a differential track-and-hold macro for a 10-bit SAR ADC on IHP SG13G2 with the 1.2 V sg13_lv devices. It samples at 50 MS/s from one supply of 1.14 V to 1.26 V over -40 C to 125 C, sleeps in a power-down mode and wakes to a defined first good sample. Each side has a bootstrapped NMOS switch that samples onto a 1.5 pF cap_cmim hold capacitor, followed by a PMOS flipped voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's level shifter between node Y and the gate of M2 takes its current from a replica branch, so the shift follows the supply and the PMOS thresholds and M1 keeps its drain-source margin at every corner.
 
-Every block is transistors, the core (both switches, the twelve hold units and both buffers) is drawn by a Magic script, DRC-clean and LVS-matched, and every bench that holds the core simulates its extracted netlist. The input common mode is 0.24 V. Headroom, loop stability, noise, wake-up and power rows are met at every corner. A Python model of errors and noise takes its parameters from block benches at each corner and is held against the transistors, and the sequencer has a self-checking testbench, a reset test and a routed stock flow. Settling at every corner, SFDR at slow, fast and slow_cold, the model's agreement at slow_cold and the headroom at the hot crossings are open, listed in signoff/pending. The datasheet is doc/datasheet.rst.
+Every block is transistors, the core (both switches, the twelve hold units and both buffers) is drawn by a Magic script, DRC-clean and LVS-matched, and every bench that holds the core simulates its extracted netlist. The input common mode is 0.24 V. Headroom, loop stability, noise, wake-up and power rows are met at every corner. A Python model of errors and noise takes its parameters from block benches at each corner and is held against the transistors, and the sequencer has a self-checking testbench, a reset test and a routed stock flow. Settling at every corner, SFDR at slow, fast and slow_cold, the model's agreement at slow and the headroom at the hot crossings are open, listed in signoff/pending. The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -54,15 +54,15 @@ The macro has the pins in the following table.
 
 ## 3 Results
 
-The following table gives each row of the specification from the model, on the schematic and with the core drawn and extracted. The extracted column comes from `signoff run signoff/ilium_track.toml` in `make check` (CI run on commit dee783e), where every bench that holds the core simulates its extracted netlist and bias and clock_phases stay schematic. The model column comes from the model bench of the same run, whose block benches and transistor run use the schematic cells. The schematic column comes from `signoff sim signoff/ilium_track.toml BENCH --schematic` over the same corners. Benches that hold one buffer or one switch alone (headroom, fvf_loop, hold_noise) simulate the schematic in both. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C) and slow_cold (ss, 1.14 V, -40 C). The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum.
+The following table gives each row of the specification from the model, on the schematic and with the core drawn and extracted. The extracted column comes from `signoff run signoff/ilium_track.toml` in `make check` (CI run on commit 3bbfa5a), where every bench that holds the core simulates its extracted netlist and bias and clock_phases stay schematic. The model column comes from the model bench of the same run, whose block benches and transistor run use the schematic cells. The schematic column comes from `signoff sim signoff/ilium_track.toml BENCH --schematic` over the same corners. Benches that hold one buffer or one switch alone (headroom, fvf_loop, hold_noise) simulate the schematic in both. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C) and slow_cold (ss, 1.14 V, -40 C). The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum.
 
 | Row | Limit | Model, tt | Model, worst | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Bench | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Held SNDR, typical alone | at least 50 dB | 59.5 dB | | 62.9 dB | | 62.9 dB | | track_hold | met |
-| Held SNDR, every corner | at least 50 dB | 59.5 dB | 54.3 dB, slow_cold | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | met |
-| SFDR at 24.21875 MHz | at least 62 dB | 60.6 dB | 54.4 dB, slow_cold | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | pending |
+| Held SNDR, typical alone | at least 50 dB | 60.2 dB | | 62.9 dB | | 62.9 dB | | track_hold | met |
+| Held SNDR, every corner | at least 50 dB | 60.2 dB | 57.6 dB, fast | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | met |
+| SFDR at 24.21875 MHz | at least 62 dB | 61.8 dB | 58.4 dB, fast | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | pending |
 | SFDR, five mismatch samples | at least 62 dB | | | | 62.1 dB (least) | | 62.6 dB (least) | track_hold | met |
-| Settling 8 ns after the hold edge | at most 0.4 mV | 1.88 mV | 5.75 mV, slow | 1.30 mV | 6.11 mV, slow | 1.17 mV | 8.21 mV, slow | settle | pending |
+| Settling 8 ns after the hold edge | at most 0.4 mV | 1.87 mV | 5.75 mV, slow | 1.30 mV | 6.11 mV, slow | 1.17 mV | 8.21 mV, slow | settle | pending |
 | Saturation margin, 1.14 V and 1.26 V | at least 0 mV | | | 68.2 mV at 1.14 V | 21.8 mV, slow_cold 1.14 V | | | headroom | met |
 | FVF phase margin | at least 55 deg | | | 61.2 deg | 58.4 deg, slow_cold | | | fvf_loop | met |
 | Hold-mode noise at 125 C | at most 250 uV | | 212.0 uV, slow | 225.1 uV | 234.9 uV, fast | | | hold_noise | met |
@@ -70,10 +70,10 @@ The following table gives each row of the specification from the model, on the s
 | First sample after READY | at most 0.4 mV | | | 0.0047 mV | 0.0326 mV, slow_cold | 0.0078 mV | 0.0855 mV, slow_cold | wake | met |
 | Power-down current | at most 4 uA | | | | not run | | 3.08 uA, fast at 125 C | pd_current | met |
 | Active current | at most 1.0 mA | | | 0.933 mA | | 0.948 mA | | track_hold | met |
-| Model against transistors | at most 3 dB | 2.35 dB | 5.29 dB, slow_cold | | | | | model | pending |
+| Model against transistors | at most 3 dB | 1.09 dB | 4.10 dB, slow | | | | | model | pending |
 | Sequencer testbench, reset test | no failure, no unknown output | | | 0 failures, 0 unknown (RTL) | | | | sequencer | met |
 | Sequencer flow, slow and fast | no violation, no negative slack | | | | | 0 violations, 11.46 ns setup, 0.140 ns hold (routed) | | flow | met |
-| SFDR, stretch | at least 68 dB | 60.6 dB | 54.4 dB, slow_cold | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | not met (stretch) |
+| SFDR, stretch | at least 68 dB | 61.8 dB | 58.4 dB, fast | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | not met (stretch) |
 | Hold-mode feedthrough, stretch | at most -66 dBc | | | -114.2 dBc | -101.1 dBc, slow | -43.5 dBc | -42.9 dBc, fast | feedthrough | not met on the extracted core (stretch) |
 
 The model's SNDR adds the sampled kT/C and the buffers' .noise at the corner's temperature, and its noise figure at slow is its only one at 125 C. Its settling is the differential error of a full-scale step from its step tables.
