@@ -17,7 +17,7 @@ from ilium import model
 from ilium.noise import integrated_rms
 from ilium.raw import RawFileError, find_plot, read_raw
 from ilium.settle import coupling_ratio, time_constant
-from ilium.spectrum import falling_edges, held_samples, tone_metrics
+from ilium.spectrum import falling_edges, held_samples, hold_edges, tone_metrics
 
 DECKS = ROOT / "benches" / "model"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -312,10 +312,7 @@ def hold_figures(folder):
 def transistor_sfdr(folder, vdd):
     tran = find_plot(read_raw(folder / "track_hold.raw"), "Transient Analysis")
     time = tran.scale
-    edges = falling_edges(time, tran["v(clk)"], vdd / 2)
-    edges = edges[edges > START][:SAMPLES]
-    if len(edges) < SAMPLES:
-        sys.exit(f"model: {len(edges)} hold edges in the track_hold run, {SAMPLES} needed")
+    edges = hold_edges(time, tran["v(clk)"], vdd / 2, START, SAMPLES)
     held = held_samples(time, tran["v(outp)"] - tran["v(outn)"], edges, DELAY)
     return tone_metrics(held, signal_bin=SIGNAL_BIN)
 

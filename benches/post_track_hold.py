@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilium.bench import supply, transient
-from ilium.spectrum import falling_edges, held_samples, tone_metrics
+from ilium.spectrum import held_samples, hold_edges, tone_metrics
 
 START = 200e-9
 SAMPLES = 64
@@ -49,10 +49,7 @@ def main():
     time = plot.scale
 
     # Hold edges and samples
-    edges = falling_edges(time, plot["v(clk)"], vdd / 2)
-    edges = edges[edges > START][:SAMPLES]
-    if len(edges) < SAMPLES:
-        sys.exit(f"post_track_hold: {len(edges)} hold edges after {START * 1e9:g} ns, {SAMPLES} needed")
+    edges = hold_edges(time, plot["v(clk)"], vdd / 2, START, SAMPLES)
     held = held_samples(time, plot["v(outp)"] - plot["v(outn)"], edges, DELAY)
     metrics = tone_metrics(held, signal_bin=31)
 

@@ -174,7 +174,8 @@ The core is drawn by layout/track_hold_core.tcl from the kit's device
 generators, with the two sides mirrored about the vertical axis and the
 twelve hold units in one common-centroid array. It measures 220.6 um by
 224.8 um (49,586 um2), has no DRC error and matches its schematic in LVS
-(``signoff run signoff/track_hold_core.toml``). The bias, the clock phases
+(``signoff run signoff/track_hold_core.toml`` in the CI run of section 5).
+The bias, the clock phases
 and the sequencer are not drawn. The sequencer is placed and routed alone by
 the kit's stock flow (flow bench).
 

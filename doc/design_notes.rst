@@ -15,7 +15,7 @@ and section 5 come from the first cut, on the schematic, as
 ``signoff run signoff/ilium_track.toml`` or the hand runs they name. Sections
 3.11 onward, 4, 6 and 7 come from the corner work, and each figure names its
 bench, its corner and whether the core was schematic or extracted. Sections
-8 and 9 cover the model, the sequencer's testbench and its flow, with figures
+3.14, 3.15, 8 and 9 cover the model, the sequencer's testbench and its flow, with figures
 from the model, sequencer and flow benches of the whole run in CI.
 
 2 Operating point
@@ -188,6 +188,33 @@ Fix: a 0.25 pF cap_cmim from the bottom plate to VSS takes up that charge.
 The track_hold bench at fast then reads 1.378 V as the largest drain-source
 voltage of the switch devices (the refill pull-up), with the SFDR unchanged
 at 59.5 dB.
+
+3.14 Model noise counted from one buffer
+----------------------------------------
+
+Cause: the first hold deck of the model bench held one side in hold and took
+the differential buffer noise as the square root of two times that side's
+.noise. The shared bias's noise is common to both sides and cancels in the
+core, so the model's sampled noise read 265 uV at tt (model bench, schematic
+cells, commit 7084068), against 225 uV from the hold_noise bench at 125 C.
+
+Fix: hold.sp holds both sides and takes .noise of the differential output.
+The model then reads 198.7 uV at tt and 212.0 uV at slow, where the
+hold_noise bench also reads 212.0 uV (CI run on commit 3bbfa5a).
+
+3.15 Model stimulus moved before the sample
+-------------------------------------------
+
+Cause: the first steps deck changed the input 4.45 ns after each hold edge,
+and the first switch deck brought each ramp back to its level 1.45 ns before
+the sampling instant, so an input change fell inside the hold phase that was
+being measured. Moving both changes after the sampling instant changed the
+full-scale held error at tt from 2.9244 mV to 2.9238 mV (model bench, one
+side driven at the time), so the open switch's feedthrough was not the cause
+of that error. The later cause is in section 8.2.
+
+Fix: every change of the model benches' inputs now falls between the
+sampling instant and the next track phase.
 
 4 Records at the typical corner
 ===============================
@@ -556,8 +583,8 @@ each hold edge at time t0 (falling CLK crossing) it takes these steps.
 The aperture holds the switch's own turn-off and the move of the floating
 hold node that follows the buffer's lag behind a moving input. Node X lags a
 ramp by edge_lag at the hold edge, and a share k of its later move reaches the
-hold node, which gives k/(1 - k) of the lag (coupling_share, model bench). At
-tt the lag is 179.4 ps and the coupling ratio 0.379, so about 110 ps of the
+hold node, which gives k/(1 - k) of the lag (coupling_share, model bench in
+the CI run on commit 3bbfa5a). At tt the lag is 179.4 ps and the coupling ratio 0.379, so about 110 ps of the
 353 ps aperture come from the coupling.
 
 8.2 Block benches

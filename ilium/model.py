@@ -217,10 +217,9 @@ def coupling_move(parameters: Parameters, edge_error):
 # Held samples
 # ------------------------------------------------------------------------------
 
-def held_side(parameters: Parameters, source, edges, parts=None) -> np.ndarray:
+def held_side(parameters: Parameters, source, edges) -> np.ndarray:
     """Buffer output sample_delay after each hold edge (falling CLK crossing)
-    for one side driven by source(t). A dictionary given as parts receives
-    the sampled value, the hold node at the sample and the buffer's error."""
+    for one side driven by source(t)."""
     p = parameters
     edges = np.asarray(edges, dtype=float)
     started = edges + p.open_delay - p.track_time
@@ -239,11 +238,7 @@ def held_side(parameters: Parameters, source, edges, parts=None) -> np.ndarray:
     delta = 1e-12
     slope = (source(opened + delta) - source(opened - delta)) / (2 * delta)
     error = step_table(p, "held_error", before, after) - slope * output_lag(p, tracked)
-    held = transfer(p, hold_node) + error
-
-    if parts is not None:
-        parts.update(sampled=sampled, hold_node=hold_node, held_error=held - transfer(p, hold_node))
-    return held
+    return transfer(p, hold_node) + error
 
 
 def sine_source(vcm, amplitude, freq, sign=1.0):

@@ -46,6 +46,15 @@ def falling_edges(time, clock, level) -> np.ndarray:
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def hold_edges(time, clock, level, start, count) -> np.ndarray:
+    """The first count falling clock crossings after start."""
+    edges = falling_edges(time, clock, level)
+    edges = edges[edges > start][:count]
+    if len(edges) < count:
+        raise ValueError(f"{len(edges)} hold edges after {start * 1e9:g} ns, {count} needed")
+    return edges
+
+
 def held_samples(time, signal, edges, delay) -> np.ndarray:
     time, signal = checked_waveform(time, signal, "signal")
     instants = np.asarray(edges, dtype=float) + delay

@@ -58,6 +58,21 @@ def table(title, header, rows):
     return lines + [rule, ""]
 
 
+def sfdr_plot(curves, label, title, path):
+    plt.figure(figsize=(6, 3.4))
+    for corner, points in curves.items():
+        plt.plot([x for x, _ in points], [y for _, y in points], marker=".", label=corner)
+    plt.axhline(LIMIT_SFDR, color="grey", linestyle="--", linewidth=0.8)
+    plt.xlabel(label)
+    plt.ylabel("SFDR (dB)")
+    plt.title(title)
+    plt.grid(alpha=0.3)
+    plt.legend(fontsize=8)
+    plt.tight_layout()
+    plt.savefig(path, dpi=90)
+    plt.close()
+
+
 def figure(value, limit=None):
     if isinstance(value, str):
         return "n/a"
@@ -127,33 +142,14 @@ def main():
     # Plots
     images = ROOT / arguments.images
     images.mkdir(parents=True, exist_ok=True)
-    plt.figure(figsize=(6, 3.4))
-    for corner in CORNERS:
-        points = [(b, v[0]) for b, v in results[corner][0].items() if not isinstance(v, str)]
-        plt.plot([b / 64 * 50 for b, _ in points], [v for _, v in points], marker=".", label=corner)
-    plt.axhline(LIMIT_SFDR, color="grey", linestyle="--", linewidth=0.8)
-    plt.xlabel("Input frequency (MHz)")
-    plt.ylabel("SFDR (dB)")
-    plt.title("Model SFDR against frequency, full scale")
-    plt.grid(alpha=0.3)
-    plt.legend(fontsize=8)
-    plt.tight_layout()
-    plt.savefig(images / "model_sfdr_frequency.png", dpi=90)
-    plt.close()
-
-    plt.figure(figsize=(6, 3.4))
-    for corner in CORNERS:
-        plt.plot(AMPLITUDES, [results[corner][1][int(level)][0] for level in AMPLITUDES], marker=".",
-                 label=corner)
-    plt.axhline(LIMIT_SFDR, color="grey", linestyle="--", linewidth=0.8)
-    plt.xlabel("Input amplitude (dBFS)")
-    plt.ylabel("SFDR (dB)")
-    plt.title("Model SFDR against amplitude, 24.22 MHz")
-    plt.grid(alpha=0.3)
-    plt.legend(fontsize=8)
-    plt.tight_layout()
-    plt.savefig(images / "model_sfdr_amplitude.png", dpi=90)
-    plt.close()
+    frequency = {corner: [(b / 64 * 50, v[0]) for b, v in results[corner][0].items() if not isinstance(v, str)]
+                 for corner in CORNERS}
+    sfdr_plot(frequency, "Input frequency (MHz)", "Model SFDR against frequency, full scale",
+              images / "model_sfdr_frequency.png")
+    amplitude = {corner: [(level, results[corner][1][int(level)][0]) for level in AMPLITUDES]
+                 for corner in CORNERS}
+    sfdr_plot(amplitude, "Input amplitude (dBFS)", "Model SFDR against amplitude, 24.22 MHz",
+              images / "model_sfdr_amplitude.png")
 
     plt.figure(figsize=(6, 3.4))
     for corner, result in long.items():

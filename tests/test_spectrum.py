@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ilium.spectrum import falling_edges, held_samples, static_distortion, tone_amplitude, tone_metrics
+from ilium.spectrum import falling_edges, held_samples, hold_edges, static_distortion, tone_amplitude, tone_metrics
 
 LENGTH = 64
 
@@ -144,3 +144,17 @@ def test_static_bad_input_fails():
         static_distortion(LEVELS, LEVELS, 0.8)
     with pytest.raises(ValueError):
         static_distortion(LEVELS, np.append(LEVELS[:-1], np.nan), 0.4)
+
+
+def test_hold_edges_takes_the_first_falls_after_the_start():
+    time = np.linspace(0, 100e-9, 10001)
+    clock = np.where((time % 20e-9) < 10e-9, 1.2, 0.0)
+    edges = hold_edges(time, clock, 0.6, 25e-9, 3)
+    assert edges == pytest.approx([30e-9, 50e-9, 70e-9], abs=0.02e-9)
+
+
+def test_hold_edges_fails_when_too_few_follow_the_start():
+    time = np.linspace(0, 100e-9, 10001)
+    clock = np.where((time % 20e-9) < 10e-9, 1.2, 0.0)
+    with pytest.raises(ValueError, match="2 hold edges"):
+        hold_edges(time, clock, 0.6, 65e-9, 3)
