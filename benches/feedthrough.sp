@@ -16,7 +16,10 @@ feedthrough: macro held open, full-scale 24.2 MHz input
 * Supply, reference and control
 * ------------------------------------------------------------------------------
 vdd   vdd  0    {vdd}
-bref  vdd  iref i=20u*tanh(max(v(vdd,iref),0)/0.05)
+* The reference also sinks above VDD, as a PMOS source does, so IREF keeps a
+* DC path in sleep with the pin switches open. Clamped at zero current, it
+* floats there and the first Newton step at t = 0 returns NaN.
+bref  vdd  iref i=20u*tanh(v(vdd,iref)/0.05)
 vpd   pd   0    pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vc4   c4   0    0
 vc3   c3   0    0
@@ -43,6 +46,27 @@ rinn  inns inn  100
 xdut  vdd  0    inp  inn  outp outn clk  pd   iref c4 c3 c2 c1 c0 ready ilium_track
 xlp   outp 0    cap_cmim w=25.8u l=25.8u
 xln   outn 0    cap_cmim w=25.8u l=25.8u
+
+* ------------------------------------------------------------------------------
+* Sleep state at t = 0
+* ------------------------------------------------------------------------------
+* PD starts high, so the operating point is the macro asleep: bias gates
+* clamped, the clock parked in hold, node G at VDD and the hold nodes near
+* the input. A nodeset on a net that the netlist lacks stops ngspice when its
+* value is a parameter, so only nets that the schematic and the extracted core
+* share are set.
+.nodeset v(xdut.xbias.pdi)={vdd}       v(xdut.pdb)=0               v(xdut.nb)=0              v(xdut.nc)=0
+.nodeset v(xdut.ns)=0                  v(xdut.ps)={vdd}
+.nodeset v(xdut.xclk.track_n)={vdd}    v(xdut.xclk.clock_n)={vdd}  v(xdut.xclk.hold_n)=0     v(xdut.xclk.track_b_in)=0
+.nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
+.nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0
+.nodeset v(xdut.xcore.hp)={vcm}        v(xdut.xcore.hn)={vcm}      v(xdut.xcore.gp)={vdd}    v(xdut.xcore.gn)={vdd}
+* At the slow corner and -40 C the nodes that only leakage holds in sleep let
+* no Newton start converge, not even the operating point itself, and ngspice
+* takes its transient fallback. PD falls at 20 ns and drives those nodes
+* again, and the seven clock periods rewrite the hold nodes before the output
+* is recorded from 170 ns. A fallback without these nodesets moves the
+* feedthrough by 0.02 dB.
 
 .control
 save v(outp) v(outn) v(inp) v(inn)

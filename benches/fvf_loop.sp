@@ -21,14 +21,14 @@ vtr   tr   0    0
 vtrb  trb  0    {vdd}
 vho   ho   0    {vdd}
 vhob  hob  0    0
-xbias vdd  0    iref en   pdb  nb   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
 
 * ------------------------------------------------------------------------------
 * Input, switch, hold capacitor and buffer
 * ------------------------------------------------------------------------------
 vin   ins  0    {vin}
 rin   ins  in   100
-xsw   vdd  0    in   hold tr   trb  ho   hob  bootstrap_switch
+xsw   vdd  0    in   hold tr   trb  ho   hob  gate bootstrap_switch
 rdc   ins  hold 10meg
 xch1  hold 0    cap_cmim w=12.86u l=12.86u
 xch2  hold 0    cap_cmim w=12.86u l=12.86u
@@ -36,7 +36,7 @@ xch3  hold 0    cap_cmim w=12.86u l=12.86u
 xch4  hold 0    cap_cmim w=12.86u l=12.86u
 xch5  hold 0    cap_cmim w=12.86u l=12.86u
 xch6  hold 0    cap_cmim w=12.86u l=12.86u
-xbuf  vdd  0    hold out  g    g2   nb   ns   ps   pdb  fvf_buffer
+xbuf  vdd  0    hold out  g    g2   nb   nc   ns   ps   pdb  fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
@@ -45,30 +45,54 @@ xload out  0    cap_cmim w=25.8u l=25.8u
 vinj  g2   g    dc 0 ac 0
 iinj  0    g    dc 0 ac 0
 
+* ------------------------------------------------------------------------------
+* Node Y probe
+* ------------------------------------------------------------------------------
+iy    0    xbuf.y dc 0 ac 0
+
 .control
 set appendwrite
 shell rm -f fvf_loop.raw
 
 * hold, then track, each at the bottom, middle and top of the input range
+* The sweeps start near three decades below the dominant pole, so |T| at the
+* first point is its DC value. In hold, rdc and the hold capacitors add a
+* doublet near 10 kHz, so there the DC value is the one with rdc tying the
+* hold node.
 foreach mode 0 1
   if $mode = 1
-    alter vtr dc = $&vdd
+    * After an ac run the vector vdd is that node's ac value, zero, so the
+    * clock levels are taken from the supply source's dc value.
+    let supply = @vdd[dc]
+    alter vtr dc = $&supply
     alter vtrb dc = 0
     alter vho dc = 0
-    alter vhob dc = $&vdd
+    alter vhob dc = $&supply
   end
   foreach level 0.04 0.24 0.44
     alter vin dc = $level
     alter @iinj[acmag] = 0
     alter @vinj[acmag] = 1
-    ac dec 40 1e5 1e10
+    ac dec 40 1e3 1e10
     write fvf_loop.raw v(g) v(g2)
     alter @vinj[acmag] = 0
     alter @iinj[acmag] = 1
-    ac dec 40 1e5 1e10
+    ac dec 40 1e3 1e10
     write fvf_loop.raw i(vinj)
   end
 end
+
+* node Y's impedance with the loop closed, hold at the middle of the range
+let supply = @vdd[dc]
+alter vtr dc = 0
+alter vtrb dc = $&supply
+alter vho dc = $&supply
+alter vhob dc = 0
+alter vin dc = 0.24
+alter @iinj[acmag] = 0
+alter @iy[acmag] = 1
+ac dec 40 1e3 1e10
+write fvf_loop.raw v(xbuf.y)
 .endc
 
 .end

@@ -15,14 +15,14 @@ headroom: saturation margins over the full-scale input, DC and tracking
 vdd   vdd  0    {vdd}
 bref  vdd  iref i=20u*tanh(max(v(vdd,iref),0)/0.05)
 ven   en   0    {vdd}
-xbias vdd  0    iref en   pdb  nb   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
 
 * ------------------------------------------------------------------------------
 * DC sweep of one buffer
 * ------------------------------------------------------------------------------
 vin   ins  0    {vcm}
 rin   ins  in   100
-xbuf  vdd  0    in   out  g    g    nb   ns   ps   pdb  fvf_buffer
+xbuf  vdd  0    in   out  g    g    nb   nc   ns   ps   pdb  fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
@@ -34,14 +34,14 @@ vho   ho   0    pwl(0 {vdd} 19.7n {vdd} 19.8n 0)
 vhob  hob  0    pwl(0 0 19.7n 0 19.8n {vdd})
 vtin  tins 0    sin({vcm} {vamp} {fin} 0 0 0)
 rtin  tins tin  100
-xsw   vdd  0    tin  thold tr trb ho hob bootstrap_switch
+xsw   vdd  0    tin  thold tr trb ho hob tgate bootstrap_switch
 xch1  thold 0   cap_cmim w=12.86u l=12.86u
 xch2  thold 0   cap_cmim w=12.86u l=12.86u
 xch3  thold 0   cap_cmim w=12.86u l=12.86u
 xch4  thold 0   cap_cmim w=12.86u l=12.86u
 xch5  thold 0   cap_cmim w=12.86u l=12.86u
 xch6  thold 0   cap_cmim w=12.86u l=12.86u
-xtbuf vdd  0    thold tout tg  tg   nb   ns   ps   pdb  fvf_buffer
+xtbuf vdd  0    thold tout tg  tg   nb   nc   ns   ps   pdb  fvf_buffer
 xtload tout 0   cap_cmim w=25.8u l=25.8u
 
 .control
@@ -49,7 +49,7 @@ shell rm -f headroom.raw
 set appendwrite
 
 * M1 and M2 at node X, the sinks at node Y, the shifter source at node G
-set devices = ( xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xmb.nsg13_lv_nmos xms.nsg13_lv_nmos xmps.nsg13_lv_pmos )
+set devices = ( xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xmbc.nsg13_lv_nmos xmb.nsg13_lv_nmos xms.nsg13_lv_nmos xmps.nsg13_lv_pmos )
 
 save none
 save v(out) v(xbuf.y) v(g) @n.xbuf.xm1.nsg13_lv_pmos[ids]

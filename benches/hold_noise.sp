@@ -19,7 +19,7 @@ vtr   tr   0    0
 vtrb  trb  0    {vdd}
 vho   ho   0    {vdd}
 vhob  hob  0    0
-xbias vdd  0    iref en   pdb  nb   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
 
 * ------------------------------------------------------------------------------
 * Both sides
@@ -28,8 +28,10 @@ vinp  insp 0    {vcm} ac 0
 vinn  insn 0    {vcm}
 rinp  insp inp  100
 rinn  insn inn  100
-xswp  vdd  0    inp  holdp tr  trb  ho   hob  bootstrap_switch
-xswn  vdd  0    inn  holdn tr  trb  ho   hob  bootstrap_switch
+xswp  vdd  0    inp  holdp tr  trb  ho   hob  gatep bootstrap_switch
+xswn  vdd  0    inn  holdn tr  trb  ho   hob  gaten bootstrap_switch
+xcxp  gatep holdn cap_cmim w=2.6u l=2.6u
+xcxn  gaten holdp cap_cmim w=2.6u l=2.6u
 rdcp  insp holdp 10meg noisy=0
 rdcn  insn holdn 10meg noisy=0
 xchp1 holdp 0   cap_cmim w=12.86u l=12.86u
@@ -44,8 +46,8 @@ xchn3 holdn 0   cap_cmim w=12.86u l=12.86u
 xchn4 holdn 0   cap_cmim w=12.86u l=12.86u
 xchn5 holdn 0   cap_cmim w=12.86u l=12.86u
 xchn6 holdn 0   cap_cmim w=12.86u l=12.86u
-xbufp vdd  0    holdp outp gp  gp   nb   ns   ps   pdb  fvf_buffer
-xbufn vdd  0    holdn outn gn  gn   nb   ns   ps   pdb  fvf_buffer
+xbufp vdd  0    holdp outp gp  gp   nb   nc   ns   ps   pdb  fvf_buffer
+xbufn vdd  0    holdn outn gn  gn   nb   nc   ns   ps   pdb  fvf_buffer
 xlp   outp 0    cap_cmim w=25.8u l=25.8u
 xln   outn 0    cap_cmim w=25.8u l=25.8u
 icap  0    holdp dc 0 ac 0
@@ -74,10 +76,13 @@ ac lin 1 1e6 1e6
 write hold_noise.raw v(holdp)
 
 * tracking capacitance at 1 GHz
-alter vtr dc = $&vdd
+* After an ac run the vector vdd holds that node's ac value, zero, so the
+* clock levels come from the supply source's dc value.
+let supply = @vdd[dc]
+alter vtr dc = $&supply
 alter vtrb dc = 0
 alter vho dc = 0
-alter vhob dc = $&vdd
+alter vhob dc = $&supply
 ac lin 1 1e9 1e9
 write hold_noise.raw v(holdp)
 

@@ -28,8 +28,12 @@ def switch_stress(plot, vdd):
             return np.full(len(plot.scale), vdd)
         if name in SWITCH_PORTS:
             return np.zeros(len(plot.scale)) if SWITCH_PORTS[name] is None else np.real(plot[SWITCH_PORTS[name]])
-        schematic, extracted = f"v(xdut.xcore.xswp.{name})", f"v(xdut.xcore.xswp_{name})"
-        return np.real(plot[extracted if extracted in plot else schematic])
+        # the boosted gate is a port of the switch, so it is named in the core
+        candidates = [f"v(xdut.xcore.xswp_{name})", f"v(xdut.xcore.xswp.{name})"]
+        if name == "gate":
+            candidates.insert(0, "v(xdut.xcore.sgp)")
+        found = next((candidate for candidate in candidates if candidate in plot), candidates[-1])
+        return np.real(plot[found])
 
     drain_source, gate = 0.0, 0.0
     for line in SWITCH.read_text().splitlines():

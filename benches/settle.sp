@@ -19,7 +19,10 @@ settle: whole macro, full-scale differential steps with a stretched hold
 * Supply, reference and control
 * ------------------------------------------------------------------------------
 vdd   vdd  0    {vdd}
-bref  vdd  iref i=20u*tanh(max(v(vdd,iref),0)/0.05)
+* The reference also sinks above VDD, as a PMOS source does, so IREF keeps a
+* DC path in sleep with the pin switches open. Clamped at zero current, it
+* floats there and the first Newton step at t = 0 returns NaN.
+bref  vdd  iref i=20u*tanh(v(vdd,iref)/0.05)
 vpd   pd   0    pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vc4   c4   0    0
 vc3   c3   0    0
@@ -56,10 +59,44 @@ xdut  vdd  0    inp  inn  outp outn clk  pd   iref c4 c3 c2 c1 c0 ready ilium_tr
 xlp   outp 0    cap_cmim w=25.8u l=25.8u
 xln   outn 0    cap_cmim w=25.8u l=25.8u
 
+* ------------------------------------------------------------------------------
+* Sleep state at t = 0
+* ------------------------------------------------------------------------------
+* PD starts high, so the operating point is the macro asleep: bias gates
+* clamped, the clock parked in hold, node G at VDD and the hold nodes near
+* the input. A nodeset on a net that the netlist lacks stops ngspice when its
+* value is a parameter, so only nets that the schematic and the extracted core
+* share are set.
+.nodeset v(xdut.xbias.pdi)={vdd}       v(xdut.pdb)=0               v(xdut.nb)=0              v(xdut.nc)=0
+.nodeset v(xdut.ns)=0                  v(xdut.ps)={vdd}
+.nodeset v(xdut.xclk.track_n)={vdd}    v(xdut.xclk.clock_n)={vdd}  v(xdut.xclk.hold_n)=0     v(xdut.xclk.track_b_in)=0
+.nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
+.nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0
+.nodeset v(xdut.xcore.hp)={vlo}        v(xdut.xcore.hn)={vhi}      v(xdut.xcore.gp)={vdd}    v(xdut.xcore.gn)={vdd}
+* At the slow corner and -40 C the nodes that only leakage holds in sleep let
+* no Newton start converge, not even the operating point itself, and ngspice
+* takes its transient fallback. PD falls at 20 ns and drives those nodes
+* again, and the track phases rewrite the hold nodes before the kick at
+* 152 ns. Fallback starts 0.13 V apart on the hold nodes move the settling
+* error by 0.2 uV.
+
 .control
 save v(outp) v(outn) v(clk) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.hp) v(xdut.xcore.hn)
+
+* Node Y and the sink margins
+* The extracted core names node Y xbufp_y and has no device of the schematic,
+* so both spellings are saved and remzerovec drops the vectors that the
+* netlist lacks before the write, which would fail on an empty one.
+save v(xdut.xcore.xbufp.y) v(xdut.xcore.xbufn.y) v(xdut.xcore.xbufp_y) v(xdut.xcore.xbufn_y)
+foreach side p n
+  foreach device xmbc xmb xms
+    save @n.xdut.xcore.xbuf{$side}.{$device}.nsg13_lv_nmos[vsat]
+  end
+end
+
 tran 20p 545n
-write settle.raw v(outp) v(outn) v(clk) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.hp) v(xdut.xcore.hn)
+remzerovec
+write settle.raw all
 .endc
 
 .end

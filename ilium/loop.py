@@ -1,5 +1,5 @@
 # ==============================================================================
-# loop.py   loop gain by double injection, and phase margin
+# loop.py   loop gain, phase margin, dominant pole, node impedance
 # ==============================================================================
 
 from __future__ import annotations
@@ -59,3 +59,48 @@ def phase_margin(freq, loop_gain) -> tuple[float, float]:
     unity_hz = 10.0 ** (log_freq[0] + fraction * (log_freq[1] - log_freq[0]))
     crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
     return float(180.0 + crossing_phase), float(unity_hz)
+
+
+def dominant_pole(freq, loop_gain) -> tuple[float, float]:
+    """DC gain in dB, taken as |T| at the lowest frequency, and the frequency
+    at which |T| has fallen 3 dB below it."""
+    freq, loop_gain = checked_spectrum(freq, loop_gain, "loop_gain", complex)
+
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] == 0:
+        raise ValueError(f"|T| is zero at {freq[0]:.4g} Hz")
+    level = magnitude[0] / np.sqrt(2.0)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise ValueError(f"|T| stays within 3 dB of its value at {freq[0]:.4g} Hz "
+                         f"up to {freq[-1]:.4g} Hz")
+    k = below[0]
+
+    # interpolate in log frequency
+    log_freq = np.log10(freq[k - 1:k + 1])
+    log_magnitude = np.log10(magnitude[k - 1:k + 1])
+    fraction = (log_magnitude[0] - np.log10(level)) / (log_magnitude[0] - log_magnitude[1])
+    pole_hz = 10.0 ** (log_freq[0] + fraction * (log_freq[1] - log_freq[0]))
+
+    # Within a decade of the first point, |T| there already sits on the
+    # pole's slope and is no DC value.
+    if pole_hz < 10.0 * freq[0]:
+        raise ValueError(f"the 3 dB point {pole_hz:.4g} Hz lies within a decade of the "
+                         f"sweep start {freq[0]:.4g} Hz; start the sweep lower")
+    return float(20.0 * np.log10(magnitude[0])), float(pole_hz)
+
+
+def node_impedance(freq, impedance, at_hz) -> tuple[float, float]:
+    """Resistance of a node, the real part of its impedance at the lowest
+    frequency, and its effective capacitance at at_hz, the imaginary part of
+    its admittance over 2 pi f."""
+    freq, impedance = checked_spectrum(freq, impedance, "impedance", complex)
+    if np.any(impedance == 0):
+        raise ValueError("impedance is zero at some frequency, so the admittance is unbounded")
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise ValueError(f"{at_hz:.4g} Hz lies outside the sweep "
+                         f"({freq[0]:.4g} Hz to {freq[-1]:.4g} Hz)")
+
+    capacitance = (1.0 / impedance).imag / (2.0 * np.pi * freq)
+    at_capacitance = np.interp(np.log10(at_hz), np.log10(freq), capacitance)
+    return float(impedance[0].real), float(at_capacitance)

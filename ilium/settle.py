@@ -73,6 +73,11 @@ def time_constant(time, signal, start, stop) -> float:
     return float(tau)
 
 
+def window_minimum(time, signal, start, stop) -> float:
+    time, signal = checked_waveform(time, signal, "signal")
+    return float(signal[_window(time, start, stop)].min())
+
+
 def coupling_ratio(time, node, hold_node, start, stop) -> float:
     """Move of a floating hold node per volt of a kick at another node,
     the least-squares slope of one against the other inside the window."""

@@ -16,6 +16,8 @@ units microns
 # W is the total width, as in circuits/. Column s lies left of the routing
 # channel and column b right of it, each filled from the bottom in table
 # order. A dummy net puts one shorted dummy finger at each end of the row.
+# mb is drawn as two rows of half its width, so that no row is wider than
+# cb and the column stays narrow.
 
 set mos {
     sample          n  40   0.13  10  s  H            gate     IN           VSS  -
@@ -34,8 +36,10 @@ set mos {
     pass_cascode    p  8    0.13  4   s  gate         bottom   pass_drain   top  -
     m1              p  240  0.5   24  b  OUT          H        Y            OUT  OUT
     m2              p  200  0.5   20  b  OUT          GP       VDD          VDD  VDD
-    mb              n  200  1     25  b  Y            NB       VSS          VSS  -
-    ms              n  104  1     8   b  Y            NS       VSS          VSS  -
+    mbc             n  400  0.5   40  b  Y            NC       YC           VSS  -
+    mb1             n  200  1     25  b  YC           NB       VSS          VSS  -
+    mb2             n  200  1     25  b  YC           NB       VSS          VSS  -
+    ms              n  208  1     16  b  YC           NS       VSS          VSS  -
     msy             n  20   0.13  2   b  YR           PDB      Y            VSS  -
     mps             p  64   2     8   b  GP           PS       VDD          VDD  -
     mpd             p  2    0.13  1   b  GP           PDB      VDD          VDD  -
@@ -44,13 +48,16 @@ set mos {
 # ------------------------------------------------------------------------------
 # Capacitors and resistor, one side
 # ------------------------------------------------------------------------------
-# Units of one block are merged on both plates. The resistor's first net is
-# at its upper end, and its guard ring is its third terminal.
+# cc stands in column s to even out the heights of the columns. Its Metal5
+# straps cross the channel, clear of those of cb, which land on Y and GP.
+# The resistor's first net is at its upper end, and its guard ring is its
+# third terminal.
 
 set caps {
-    boost       28.3   1  s  top     bottom
-    bottom_cap  12.86  1  s  bottom  VSS
-    comp        25.8   3  b  VDD     GP
+    boost       40     s  top     bottom
+    bottom_cap  12.86  s  bottom  VSS
+    cc          40.8   s  Y       VSS
+    cb          44.7   b  GP      Y
 }
 set res {
     shifter  2  27  b  GP  YR  VSS
@@ -81,9 +88,9 @@ set rows {
 set spines {
     IN gate top bottom refill refill_tail pass pass_drain discharge
     TRACK TRACK_B HOLD H_s VSS_s VDD_s VDD_b VSS_b H_b
-    OUT Y GP YR NB NS PS PDB
+    OUT Y YC GP YR NB NC NS PS PDB
 }
-set globals {VSS VDD TRACK TRACK_B HOLD HOLD_B NB NS PS PDB}
+set globals {VSS VDD TRACK TRACK_B HOLD HOLD_B NB NC NS PS PDB}
 set pitch    0.8
 set gap      2.0
 set axis_gap 2.0
@@ -205,7 +212,6 @@ proc strap {net y height xs} {
     touch $net $y
 }
 
-# Stacks a cell in its column and returns the centre.
 # Ties a device's guard ring to its bulk net at the corner facing the channel.
 proc ring_tie {bulk cx cy rx ry side} {
     set x [expr {$cx + $side * ($rx + 0.25)}]
@@ -216,7 +222,8 @@ proc ring_tie {bulk cx cy rx ry side} {
     strap $bulk $y 0.3 [list $x]
 }
 
-proc stack {column cell {draw 1}} {
+# Stacks a cell in its column and returns the centre.
+proc stack {column cell} {
     global columns bbox gap channel
     lassign [dict get $bbox $cell] x1 y1 x2 y2
     set cursor [dict get $columns $column cursor]
@@ -229,7 +236,7 @@ proc stack {column cell {draw 1}} {
     set x [expr {round($x * 100) / 100.0}]
     set y [expr {round($y * 100) / 100.0}]
     dict set columns $column cursor [expr {$y + $y2 + $gap}]
-    if {$draw} { place $cell $x $y }
+    place $cell $x $y
     list $x $y
 }
 
@@ -325,36 +332,18 @@ proc transistor {name kind total length fingers column drain gate source bulk du
 }
 
 # ------------------------------------------------------------------------------
-# Capacitor blocks
+# Capacitors
 # ------------------------------------------------------------------------------
 # The top plate leaves on a TopMetal1 tab that reaches past the Metal5
 # plate, where TopVia1 takes it down. Both plates then run on Metal5.
 
-proc capacitor {name size units column top bottom} {
+proc capacitor {name size column top bottom} {
     global bbox
     generate $name cap_cmim [list w $size l $size]
     lassign [dict get $bbox $name] x1 y1 x2 y2
-    set cell [expr {$x2 - $x1}]
-    set across [expr {$units > 1 ? 2 : 1}]
-    set block [expr {$cell * $across}]
-    dict set bbox ${name}_block [list [expr {-$block / 2.0}] [expr {-$block / 2.0}] \
-        [expr {$block / 2.0}] [expr {$block / 2.0}]]
-    lassign [stack $column ${name}_block 0] cx cy
-
-    # Neighbouring top plates are joined across the gap
-    set inner [expr {$size / 2.0 - 0.2}]
-    for {set unit 0} {$unit < $units} {incr unit} {
-        set ux [expr {$cx + ($unit % $across - ($across - 1) / 2.0) * $cell}]
-        set uy [expr {$cy + ($unit / $across - ($across - 1) / 2.0) * $cell}]
-        place $name $ux $uy
-        if {$unit % $across + 1 < $across && $unit + 1 < $units} {
-            rect m6 $ux [expr {$uy - $inner}] [expr {$ux + $cell}] [expr {$uy + $inner}]
-        }
-        if {$unit + $across < $units} {
-            rect m6 [expr {$ux - $inner}] $uy [expr {$ux + $inner}] [expr {$uy + $cell}]
-        }
-    }
+    set block [expr {$x2 - $x1}]
     set plate [expr {$block / 2.0 - 0.8}]
+    lassign [stack $column $name] cx cy
 
     set side [expr {$column eq "s" ? 1 : -1}]
     set edge [expr {$cx + $side * $block / 2.0}]
@@ -398,8 +387,8 @@ box values 0 0 0 0
 foreach {name kind total length fingers column drain gate source bulk dummy} $mos {
     transistor $name $kind $total $length $fingers $column $drain $gate $source $bulk $dummy
 }
-foreach {name size units column top bottom} $caps {
-    capacitor $name $size $units $column $top $bottom
+foreach {name size column top bottom} $caps {
+    capacitor $name $size $column $top $bottom
 }
 foreach {name width length column upper lower bulk} $res {
     resistor $name $width $length $column $upper $lower $bulk
@@ -410,7 +399,8 @@ foreach {name width length column upper lower bulk} $res {
 # ------------------------------------------------------------------------------
 # Buses run below the side, VSS and VDD 1 um wide, and IN and OUT reach the
 # bottom edge for their ports. H leaves at the top through a stack up to
-# TopMetal2, and VSS_s meets the array's Metal5 there.
+# TopMetal2, and VSS_s meets the array's Metal5 there. The gate spine runs on
+# up to cross_y, where it leaves on Metal5 for its cross-coupled capacitor.
 
 set column -
 set bottom_edge 0
@@ -441,6 +431,9 @@ foreach net {H_s H_b} {
 }
 touch H_s   [expr {$top_edge + 4.0}]
 touch VSS_s [expr {$top_edge + 1.5}]
+set cross_y [expr {$top_edge - 2.0}]
+touch gate $cross_y
+cut v4 [spine gate] $cross_y
 rect m3 [expr {[spine H_s] - 0.15}] [expr {$top_edge + 0.85}] [expr {[spine H_b] + 0.15}] [expr {$top_edge + 1.15}]
 cut v3 [spine H_s] [expr {$top_edge + 1.0}]
 cut v3 [spine H_b] [expr {$top_edge + 1.0}]
@@ -580,6 +573,40 @@ foreach sign {-1 1} {
     set yv [expr {$top_edge + 1.5}]
     rect m5 [expr {$x - 1.0}] [expr {$y - $half}] [expr {$x + 1.0}] [expr {$yv - 0.5}]
     rect m5 $xv [expr {$yv - 0.5}] [expr {$x + $sign * 1.0}] [expr {$yv + 0.5}]
+}
+
+# ------------------------------------------------------------------------------
+# Cross-coupled gate capacitors
+# ------------------------------------------------------------------------------
+# Each side's capacitor sits below the bottom-row unit of the other side's
+# hold node that lies nearest to it, so the two stay mirror images. The gate
+# comes in on Metal5 to a TopMetal1 tab off the top plate, and the unit's top
+# plate comes down on a TopMetal1 tab onto the bottom plate. The 4 um between
+# the capacitor and the hold tab keep the two TopMetal1 nets 1.64 um apart.
+
+generate cross cap_cmim {w 2.6 l 2.6}
+lassign [dict get $bbox cross] x1 y1 x2 y2
+set bottom_half [expr {($x2 - $x1) / 2.0}]
+set top_half    [expr {$bottom_half - 0.8}]
+set tab_y       [expr {$cross_y + 4.0}]
+
+foreach sign {-1 1} net {HN HP} {
+    set cols {}
+    for {set col 0} {$col < $across} {incr col} {
+        if {[unit_net 0 $col 0] eq $net} { lappend cols $col }
+    }
+    set col [expr {$sign < 0 ? [lindex $cols 0] : [lindex $cols end]}]
+    set xc [lindex [unit_at 0 $col] 0]
+    place cross $xc $cross_y
+
+    set xpad [expr {$xc + $sign * ($bottom_half + 2.2)}]
+    rect m6 [expr {$xc + $sign * ($top_half - 1.0)}] [expr {$cross_y - 0.82}] $xpad [expr {$cross_y + 0.82}]
+    cut v5 $xpad $cross_y
+    rect m5 [expr {-$sign * [at gate]}] [expr {$cross_y - 0.15}] $xpad [expr {$cross_y + 0.15}]
+
+    rect m5 [expr {$xc - 0.41}] $cross_y [expr {$xc + 0.41}] $tab_y
+    cut v5 $xc $tab_y
+    rect m6 [expr {$xc - 0.82}] $tab_y [expr {$xc + 0.82}] [expr {$array_y - $half + 2.0}]
 }
 
 select top cell

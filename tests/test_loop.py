@@ -1,11 +1,11 @@
 # ==============================================================================
-# test_loop.py   phase margin and double injection on known loops
+# test_loop.py   loop figures and node impedance on known circuits
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from ilium.loop import middlebrook, phase_margin
+from ilium.loop import dominant_pole, middlebrook, node_impedance, phase_margin
 
 FREQ = np.logspace(5, 10, 51)
 
@@ -90,3 +90,67 @@ def test_middlebrook_on_loaded_loop():
             assert expected.real > 50
             assert abs(tv - expected) > 0.1 * abs(expected)
             assert abs(ti - expected) > 0.1 * abs(expected)
+
+
+# ------------------------------------------------------------------------------
+# DC gain and dominant pole
+# ------------------------------------------------------------------------------
+
+DC_GAIN, POLE = 140.0, 600e3
+SWEEP = np.logspace(3, 10, 281)
+
+
+def one_pole(freq):
+    return DC_GAIN / (1 + 1j * freq / POLE)
+
+
+def test_dominant_pole_of_one_pole_loop():
+    gain_db, pole_hz = dominant_pole(SWEEP, one_pole(SWEEP))
+    assert gain_db == pytest.approx(20 * np.log10(DC_GAIN), rel=0.01)
+    assert pole_hz == pytest.approx(POLE, rel=0.02)
+
+
+def test_dominant_pole_ignores_later_poles():
+    loop_gain = one_pole(SWEEP) / (1 + 1j * SWEEP / 300e6)
+    _, pole_hz = dominant_pole(SWEEP, loop_gain)
+    assert pole_hz == pytest.approx(POLE, rel=0.02)
+
+
+@pytest.mark.parametrize("freq, loop_gain, message", [
+    (SWEEP,       np.full(SWEEP.shape, 100.0 + 0j),                 "stays within 3 dB"),
+    (SWEEP[80:],  one_pole(SWEEP[80:]),                             "start the sweep lower"),
+    (SWEEP,       np.where(SWEEP > 1e6, np.nan, one_pole(SWEEP)),   "NaN"),
+    (SWEEP,       one_pole(SWEEP)[:-1],                             "one length"),
+    (SWEEP[::-1], one_pole(SWEEP[::-1]),                            "rising"),
+], ids=["flat", "starts on the slope", "NaN", "short", "falling axis"])
+def test_dominant_pole_bad_input_fails(freq, loop_gain, message):
+    with pytest.raises(ValueError, match=message):
+        dominant_pole(freq, loop_gain)
+
+
+# ------------------------------------------------------------------------------
+# Node impedance
+# ------------------------------------------------------------------------------
+
+R_NODE, C_NODE = 250.0, 2.5e-12
+
+
+def parallel_rc(freq):
+    return R_NODE / (1 + 2j * np.pi * freq * R_NODE * C_NODE)
+
+
+def test_node_impedance_of_parallel_rc():
+    resistance, capacitance = node_impedance(SWEEP, parallel_rc(SWEEP), 30e6)
+    assert resistance == pytest.approx(R_NODE, rel=1e-3)
+    assert capacitance == pytest.approx(C_NODE, rel=1e-3)
+
+
+@pytest.mark.parametrize("freq, impedance, at_hz, message", [
+    (SWEEP,     parallel_rc(SWEEP),                                 30e10, "outside the sweep"),
+    (SWEEP,     np.where(SWEEP > 1e8, 0, parallel_rc(SWEEP)),       30e6,  "zero"),
+    (SWEEP,     np.where(SWEEP > 1e8, np.inf, parallel_rc(SWEEP)),  30e6,  "NaN or inf"),
+    (SWEEP[:1], parallel_rc(SWEEP[:1]),                             1e3,   "2 points"),
+], ids=["beyond the sweep", "short circuit", "inf", "one point"])
+def test_node_impedance_bad_input_fails(freq, impedance, at_hz, message):
+    with pytest.raises(ValueError, match=message):
+        node_impedance(freq, impedance, at_hz)

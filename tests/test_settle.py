@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ilium.settle import coupling_ratio, settle_error, time_constant
+from ilium.settle import coupling_ratio, settle_error, time_constant, window_minimum
 
 EDGE = 2e-9
 START = 0.3
@@ -77,3 +77,13 @@ def test_coupling_ratio_needs_a_kick():
         coupling_ratio(time, node, hold, 1e-9, 1.01e-9)
     with pytest.raises(ValueError):
         coupling_ratio(time, node, hold[:-5], 0.0, 2e-9)
+
+
+def test_window_minimum():
+    time, signal = rc_step(1e-9, -STEP)
+    assert window_minimum(time, signal, 0.0, EDGE) == pytest.approx(START)
+    assert window_minimum(time, signal, EDGE, 20e-9) == pytest.approx(START - STEP * (1 - np.exp(-18.0)))
+    with pytest.raises(ValueError, match="fewer than 8"):
+        window_minimum(time, signal, EDGE, EDGE + 1e-11)
+    with pytest.raises(ValueError, match="NaN"):
+        window_minimum(time, np.where(time > EDGE, np.nan, signal), 0.0, 20e-9)

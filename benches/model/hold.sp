@@ -20,14 +20,14 @@ vtr   tr   0    0
 vtrb  trb  0    {vdd}
 vho   ho   0    {vdd}
 vhob  hob  0    0
-xbias vdd  0    iref en   pdb  nb   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
 
 * ------------------------------------------------------------------------------
 * Side under test and the other side
 * ------------------------------------------------------------------------------
 vin   ins  0    {vcm} ac 0
 rin   ins  in   100
-xsw   vdd  0    in   hold_node tr trb ho hob bootstrap_switch
+xsw   vdd  0    in   hold_node tr trb ho hob gate bootstrap_switch
 rdc   ins  hold_node 10meg noisy=0
 xch1  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch2  hold_node 0 cap_cmim w=12.86u l=12.86u
@@ -35,12 +35,14 @@ xch3  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch4  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch5  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch6  hold_node 0 cap_cmim w=12.86u l=12.86u
-xbuf  vdd  0    hold_node out g g nb ns ps pdb fvf_buffer
+xbuf  vdd  0    hold_node out g g nb nc ns ps pdb fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 icap  0    hold_node dc 0 ac 0
 vino  inso 0    {vcm}
 rino  inso ino  100
-xswo  vdd  0    ino  hold_other tr trb ho hob bootstrap_switch
+xswo  vdd  0    ino  hold_other tr trb ho hob gate_other bootstrap_switch
+xcx   gate hold_other cap_cmim w=2.6u l=2.6u
+xcxo  gate_other hold_node cap_cmim w=2.6u l=2.6u
 rdco  inso hold_other 10meg noisy=0
 xco1  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco2  hold_other 0 cap_cmim w=12.86u l=12.86u
@@ -48,7 +50,7 @@ xco3  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco4  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco5  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco6  hold_other 0 cap_cmim w=12.86u l=12.86u
-xbufo vdd  0    hold_other out_other go go nb ns ps pdb fvf_buffer
+xbufo vdd  0    hold_other out_other go go nb nc ns ps pdb fvf_buffer
 xloado out_other 0 cap_cmim w=25.8u l=25.8u
 
 .control
@@ -66,10 +68,13 @@ ac lin 1 1e6 1e6
 write hold.raw v(hold_node)
 
 * tracking capacitance at 1 GHz
-alter vtr dc = $&vdd
+* After an ac run the vector vdd holds that node's ac value, zero, so the
+* clock levels come from the supply source's dc value.
+let supply = @vdd[dc]
+alter vtr dc = $&supply
 alter vtrb dc = 0
 alter vho dc = 0
-alter vhob dc = $&vdd
+alter vhob dc = $&supply
 ac lin 1 1e9 1e9
 write hold.raw v(hold_node)
 .endc

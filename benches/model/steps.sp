@@ -23,7 +23,7 @@ model steps: one side through its switch, held error after every step of the inp
 vdd   vdd  0    {vdd}
 bref  vdd  iref i=20u*tanh(max(v(vdd,iref),0)/0.05)
 ven   en   0    {vdd}
-xbias vdd  0    iref en   pdb  nb   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
 vclk  clks 0    pulse(0 {vdd} 0.5n 100p 100p 9.9n 20n)
 rclk  clks clk  50
 xclk  vdd  0    clk  en   track track_b hold hold_b clock_phases
@@ -32,28 +32,30 @@ xclk  vdd  0    clk  en   track track_b hold hold_b clock_phases
 * Side under test
 * ------------------------------------------------------------------------------
 rin   ins  in   100
-xsw   vdd  0    in   hold_node track track_b hold hold_b bootstrap_switch
+xsw   vdd  0    in   hold_node track track_b hold hold_b gate bootstrap_switch
 xch1  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch2  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch3  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch4  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch5  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch6  hold_node 0 cap_cmim w=12.86u l=12.86u
-xbuf  vdd  0    hold_node out g g nb ns ps pdb fvf_buffer
+xbuf  vdd  0    hold_node out g g nb nc ns ps pdb fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
 * Other side, on the mirrored input
 * ------------------------------------------------------------------------------
 rino  inso ino  100
-xswo  vdd  0    ino  hold_other track track_b hold hold_b bootstrap_switch
+xswo  vdd  0    ino  hold_other track track_b hold hold_b gate_other bootstrap_switch
+xcx   gate hold_other cap_cmim w=2.6u l=2.6u
+xcxo  gate_other hold_node cap_cmim w=2.6u l=2.6u
 xco1  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco2  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco3  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco4  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco5  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco6  hold_other 0 cap_cmim w=12.86u l=12.86u
-xbufo vdd  0    hold_other out_other go go nb ns ps pdb fvf_buffer
+xbufo vdd  0    hold_other out_other go go nb nc ns ps pdb fvf_buffer
 xloado out_other 0 cap_cmim w=25.8u l=25.8u
 
 .control
