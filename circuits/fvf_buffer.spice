@@ -19,7 +19,7 @@ xm2   OUT  G2   VDD  VDD  sg13_lv_pmos w=200u l=0.5u  ng=20   $ moderate inversi
 * The Ib sink and the shifter sink share one cascode, so node Y sees a single
 * drain and a resistance far above the shifter's. Both lower devices are wide
 * and long for the least VDSsat at 125 C.
-xmbc  Y    NC   YC   VSS  sg13_lv_nmos w=400u l=0.5u  ng=40   $ cascode, 0.9 uA/um, VDSsat near 0.15 V at 125 C
+xmbc  Y    NC   YC   VSS  sg13_lv_nmos w=200u l=0.5u  ng=20   $ cascode, narrow so that its gates on NC settle within the wake-up
 xmb   YC   NB   VSS  VSS  sg13_lv_nmos w=400u l=1u    ng=50   $ 12.5 x the 20 uA reference
 xms   YC   NS   VSS  VSS  sg13_lv_nmos w=208u l=1u    ng=16   $ 8 x the replica sink diode
 

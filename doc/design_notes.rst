@@ -216,6 +216,71 @@ of that error. The later cause is in section 8.2.
 Fix: every change of the model benches' inputs now falls between the
 sampling instant and the next track phase.
 
+3.16 Pedestal that remembers the last sample
+--------------------------------------------
+
+Cause: in hold the switch gate sits at VSS, and its overlap to the hold node
+holds a charge set by the value held last. The boost capacitor shares that
+charge at the next track start, so the boosted gate, and with it the next
+pedestal, depends on the last held value. Two switches alone, one stepped from
+0.04 V to 0.44 V and one held at 0.44 V, ended the track phase with gates
+12.9 mV apart (hand run at tt with a 1.2 pF boost capacitor). The settle bench
+read about 0.8 mV against its long-track reference from this alone, whatever
+the buffer did.
+
+Fix: the boost capacitor is 2.4 pF, which halves the memory, and a 10 fF
+capacitor from each switch gate to the other side's hold node takes the
+opposite charge in the differential output. The settle bench at fast went
+from 0.55 mV to 0.38 mV (schematic, hand runs on a working copy). A 15 fF
+capacitor reached 0.31 mV but cost 1.3 dB of SFDR at fast, and a 3.6 pF boost
+capacitor would take the switch gate over 1.65 V above VSS at fast.
+
+3.17 Loop and noise benches never in track
+-------------------------------------------
+
+Cause: fvf_loop and hold_noise set their track-mode clock levels with
+``$&vdd`` after an ac or noise run, when that vector holds node vdd's ac
+value, zero. The track cases of fvf_loop and the tracking capacitance of
+hold_noise were taken with both switches off.
+
+Fix: both decks, and the model's hold deck, read the level from the supply
+source's dc value. At fast the hold_noise bench's tracking capacitance rose
+from 1.97 pF to 2.11 pF and its noise from 236.3 uV to 237.7 uV (schematic,
+signoff sim).
+
+3.18 Mirror fingers of unequal width
+------------------------------------
+
+Cause: the first wide Ib sink had 8 um fingers against the reference unit's
+16 um fingers, and the shifter sink 13 um against 26 um. Narrow-width effects
+made the mirrors lose 25 %, so M1 carried 156 uA instead of about 270 uA at tt
+and the headroom figures of that run were wrong.
+
+Fix: every mirror unit has the finger width of the devices it feeds (8 um for
+the Ib sink, 13 um for the shifter sink).
+
+3.19 Decoupled bias gates stalled the start-up
+----------------------------------------------
+
+Cause: a first cut of the rework put 0.5 pF on NB, NC, NS and PS at each
+buffer. At slow_cold the replica current that charges NS and PS is a few
+microamperes, and node Y was still 150 mV above its operating point and
+falling 180 ns after PD fell, so the settle bench read 41 mV.
+
+Fix: the capacitors were removed. The cascode holds node Y off the sink gates,
+so the Miller path of the uncascoded design is gone without them.
+
+3.20 Wide M2 in weak inversion cost SFDR
+----------------------------------------
+
+Cause: M2 was widened from 200 um to 300 um for more margin at the top of the
+range. In weak inversion its transconductance follows the current that
+charges the load while tracking, and the loop's delay then varies with the
+slope of the input. The held spectrum at tt fell from 60.0 dB to 54.6 dB
+(track_hold, schematic, hand runs on a working copy).
+
+Fix: M2 stays at 200 um and 0.5 um.
+
 4 Records at the typical corner
 ===============================
 

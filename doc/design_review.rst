@@ -313,3 +313,73 @@ reviewer's unless the fix names a project bench.
      - No change to the circuit. The reference must have a compliance at or
        below VDD, as every bench's source has.
      - every bench's IREF source.
+
+6 Review of the buffer rework
+=============================
+
+The buffer rework changed the architecture again: the Ib sink and the shifter
+sink share one cascode at node Y, the compensation moves from node G to node
+Y, and a capacitor bypasses the shifter resistor. The planned change was given
+with the specification and the architecture alone to one reviewer who had no
+part in the design. The reviewer worked the cases by hand at the worst corners
+and simulated nothing. The findings are listed in the following table, with
+the runs made afterwards on the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - In hold the node-X pole lies near 140 MHz at slow, so a GB of 100 MHz
+       to 150 MHz would leave 48 to 55 degrees before the doublet is counted.
+     - high
+     - Compensation of 2.5 pF at node Y sets GB to 65 MHz at slow and
+       100 MHz to 120 MHz elsewhere. The least phase margin is 70 degrees
+       (schematic, fvf_loop, every corner).
+     - phase_margin row; fvf_loop bench.
+   * - G2
+     - The bypass capacitor leaves a doublet near R Cb, 7 ns to 9 ns, whose
+       tail would leave 0.3 mV to 0.5 mV of differential error at the sample.
+     - medium
+     - The bypass was swept at every corner with the settle bench. 3 pF
+       settled best. 5 pF and 8 pF were worse, because their slower tail
+       outweighs its smaller size (design notes, section 10.5).
+     - settling row.
+   * - G3
+     - Node Y has no room for a saturated cascode at 125 C. Both sink devices
+       need about 0.14 V each, while M1 at the bottom of the range caps node
+       Y, and a rising step pulls node Y down further.
+     - high
+     - Confirmed. The window at 1.14 V cannot hold both the cascode and the
+       margin that M1's linearity needs (design notes, section 10.3). M1 keeps
+       its margin, and the cascode runs in triode at tt and slow.
+     - headroom row, listed in signoff/pending with its attempts.
+   * - G4
+     - At ff and 125 C the shifter source may leave saturation and lower node
+       Y's resistance.
+     - low
+     - Checked at the crossings (design notes, section 10.7).
+     - crossing runs.
+   * - G5
+     - Decoupling capacitors on NB and NS add load that only the small
+       replica current charges after wake-up.
+     - medium
+     - Confirmed by a run. With 0.5 pF on NB, NC, NS and PS at each buffer the
+       settle bench at slow_cold still found node Y 150 mV off its operating
+       point 180 ns after PD fell (design notes, section 3.19). The
+       capacitors were dropped, because the cascode already keeps node Y off
+       the sink gates.
+     - wake rows; settle bench at slow_cold.
+   * - G6
+     - The old planted fault, compensation moved from node G to node Y, is the
+       new design, and moving it back to node G would still pass.
+     - low
+     - The buffer's fault now returns the bypass capacitor to VDD instead of
+       node Y. The phase margin falls to 33 to 37 degrees (fvf_loop on a
+       patched copy, schematic).
+     - tests/faults/bypass_cap_to_vdd.patch fails phase_margin.

@@ -36,7 +36,7 @@ set mos {
     pass_cascode    p  8    0.13  4   s  gate         bottom   pass_drain   top  -
     m1              p  240  0.5   24  b  OUT          H        Y            OUT  OUT
     m2              p  200  0.5   20  b  OUT          GP       VDD          VDD  VDD
-    mbc             n  400  0.5   40  b  Y            NC       YC           VSS  -
+    mbc             n  200  0.5   20  b  Y            NC       YC           VSS  -
     mb1             n  200  1     25  b  YC           NB       VSS          VSS  -
     mb2             n  200  1     25  b  YC           NB       VSS          VSS  -
     ms              n  208  1     16  b  YC           NS       VSS          VSS  -
@@ -584,7 +584,7 @@ foreach sign {-1 1} {
 # plate comes down on a TopMetal1 tab onto the bottom plate. The 4 um between
 # the capacitor and the hold tab keep the two TopMetal1 nets 1.64 um apart.
 
-generate cross cap_cmim {w 2.6 l 2.6}
+generate cross cap_cmim {w 2 l 2}
 lassign [dict get $bbox cross] x1 y1 x2 y2
 set bottom_half [expr {($x2 - $x1) / 2.0}]
 set top_half    [expr {$bottom_half - 0.8}]

@@ -29,11 +29,11 @@ The cells are listed in the following table.
 
 | Cell | File | Contents |
 |---|---|---|
-| bias | circuits/bias.spice | IREF pin switches, wide-swing cascode reference, shifter replica, shifter mirrors, sleep clamps |
+| bias | circuits/bias.spice | IREF pin switches, wide-swing cascode reference and the buffers' cascode bias NC, shifter replica, shifter mirrors, sleep clamps |
 | clock_phases | circuits/clock_phases.spice | cross-coupled NAND pair with inverter delays, phase buffers, gated by BIAS_EN |
-| bootstrap_switch | circuits/bootstrap_switch.spice | NMOS switch, 1.2 pF boost capacitor and its loop, cascoded gate discharge, 0.25 pF on the bottom plate |
-| fvf_buffer | circuits/fvf_buffer.spice | M1, M2, Ib sink, rppd shifter with its source, sink and sleep switch, 3 pF at node G |
-| track_hold_core | circuits/track_hold_core.spice, layout/track_hold_core.tcl | both switches, twelve 0.25 pF hold units and both buffers, drawn |
+| bootstrap_switch | circuits/bootstrap_switch.spice | NMOS switch, 2.4 pF boost capacitor and its loop, cascoded gate discharge, 0.25 pF on the bottom plate, boosted gate brought out |
+| fvf_buffer | circuits/fvf_buffer.spice | M1, M2, Ib sink and shifter sink under one cascode, rppd shifter with its source and sleep switch, 2.5 pF at node Y, 3 pF across the shifter |
+| track_hold_core | circuits/track_hold_core.spice, layout/track_hold_core.tcl | both switches, twelve 0.25 pF hold units, both buffers and the cross-coupled gate capacitors, drawn |
 | ilium_track | circuits/ilium_track.spice | the macro |
 | wake_sequencer | logic/wake_sequencer.sv | BIAS_EN, release synchroniser, count latch, counter and READY |
 
