@@ -82,7 +82,8 @@ foreach mode 0 1
   end
 end
 
-* node Y's impedance with the loop closed, hold at the middle of the range
+* node Y's impedance with the loop closed and the shifter's transfer, hold at
+* the middle of the range
 let supply = @vdd[dc]
 alter vtr dc = 0
 alter vtrb dc = $&supply
@@ -92,7 +93,7 @@ alter vin dc = 0.24
 alter @iinj[acmag] = 0
 alter @iy[acmag] = 1
 ac dec 40 1e3 1e10
-write fvf_loop.raw v(xbuf.y)
+write fvf_loop.raw v(xbuf.y) v(g)
 .endc
 
 .end

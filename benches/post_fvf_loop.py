@@ -5,8 +5,10 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ilium.loop import dominant_pole, middlebrook, node_impedance, phase_margin
+from ilium.loop import dominant_pole, doublet, middlebrook, node_impedance, open_loop_impedance, phase_margin
 from ilium.pick import worst
 from ilium.bench import plots
 from ilium.raw import RawFileError
@@ -22,7 +24,7 @@ def main():
         raise RawFileError(f"fvf_loop.raw holds {len(records)} plots, {PLOTS} expected")
 
     # Loop gain of each case
-    margins, unity, gains, poles = [], [], [], []
+    margins, unity, gains, poles, loop_gains = [], [], [], [], []
     for index, (mode, level) in enumerate(CASES):
         voltage, current = records[2 * index], records[2 * index + 1]
         freq = voltage.scale
@@ -42,6 +44,7 @@ def main():
         unity.append(crossing)
         gains.append(gain)
         poles.append(pole)
+        loop_gains.append(loop_gain)
 
     margin, index = worst(margins, "min")
     print(f"phase_margin_deg = {margin:.2f}")
@@ -49,11 +52,21 @@ def main():
     print(f"dc_gain_db = {gains[index]:.2f}")
     print(f"pole_khz = {poles[index] / 1e3:.1f}")
 
-    # Node Y, 1 A into it with the loop closed, hold at the middle level
+    # Node Y, 1 A into it with the loop closed, hold at the middle level. The
+    # loop gain of the same case opens it again.
     probe = records[-1]
-    resistance, capacitance = node_impedance(probe.scale, probe["v(xbuf.y)"], CAPACITANCE_AT)
+    hold_middle = loop_gains[CASES.index(("hold", "middle"))]
+    if len(probe.scale) != len(hold_middle) or not np.allclose(probe.scale, records[2].scale):
+        raise RawFileError("the node Y run and the hold, middle loop run have different sweeps")
+    opened = open_loop_impedance(probe["v(xbuf.y)"], hold_middle)
+    resistance, capacitance = node_impedance(probe.scale, opened, CAPACITANCE_AT)
     print(f"y_resistance_kohm = {resistance / 1e3:.4f}")
     print(f"y_capacitance_30mhz_pf = {capacitance * 1e12:.3f}")
+
+    # Shifter from node Y to node G, a doublet through the bypass capacitor
+    ratio, centre = doublet(probe.scale, probe["v(g)"] / probe["v(xbuf.y)"])
+    print(f"shifter_hf_ratio = {ratio:.4f}")
+    print(f"shifter_doublet_mhz = {centre / 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -104,3 +104,37 @@ def node_impedance(freq, impedance, at_hz) -> tuple[float, float]:
     capacitance = (1.0 / impedance).imag / (2.0 * np.pi * freq)
     at_capacitance = np.interp(np.log10(at_hz), np.log10(freq), capacitance)
     return float(impedance[0].real), float(at_capacitance)
+
+
+def open_loop_impedance(closed, loop_gain):
+    """Impedance of a node with the loop opened, from its closed-loop value and
+    the loop gain T taken with that node left open (Blackman's formula with
+    zero loop gain when the node is shorted): Z_open = Z_closed (1 + T)."""
+    closed = np.asarray(closed, dtype=complex)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if closed.shape != loop_gain.shape:
+        raise ValueError("impedance and loop gain must have one shape")
+    if not (np.all(np.isfinite(closed)) and np.all(np.isfinite(loop_gain))):
+        raise ValueError("impedance or loop gain holds NaN or inf")
+    return closed * (1.0 + loop_gain)
+
+
+def doublet(freq, transfer) -> tuple[float, float]:
+    """High-frequency gain of a low-frequency-unity pole-zero doublet, and its
+    centre, where |H| lies halfway in dB between 1 and that gain (the
+    geometric mean of the pole and the zero)."""
+    freq, transfer = checked_spectrum(freq, transfer, "transfer", complex)
+    magnitude = np.abs(transfer)
+    low, high = magnitude[0], magnitude[-1]
+    if not abs(low - 1.0) < 0.05:
+        raise ValueError(f"|H| starts at {low:.4g}, not near 1")
+    if not 0.0 < high < 0.99:
+        raise ValueError(f"|H| ends at {high:.4g}, so there is no doublet to measure")
+    level = np.sqrt(high)
+    below = np.nonzero(magnitude < level)[0]
+    k = below[0]
+    log_freq = np.log10(freq[k - 1:k + 1])
+    log_magnitude = np.log10(magnitude[k - 1:k + 1])
+    fraction = (log_magnitude[0] - np.log10(level)) / (log_magnitude[0] - log_magnitude[1])
+    centre = 10.0 ** (log_freq[0] + fraction * (log_freq[1] - log_freq[0]))
+    return float(high), float(centre)

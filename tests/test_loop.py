@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ilium.loop import dominant_pole, middlebrook, node_impedance, phase_margin
+from ilium.loop import dominant_pole, doublet, middlebrook, node_impedance, open_loop_impedance, phase_margin
 
 FREQ = np.logspace(5, 10, 51)
 
@@ -154,3 +154,48 @@ def test_node_impedance_of_parallel_rc():
 def test_node_impedance_bad_input_fails(freq, impedance, at_hz, message):
     with pytest.raises(ValueError, match=message):
         node_impedance(freq, impedance, at_hz)
+
+
+# ------------------------------------------------------------------------------
+# Open-loop impedance and the shifter's doublet
+# ------------------------------------------------------------------------------
+
+def test_open_loop_impedance_undoes_the_loop():
+    freq = np.logspace(3, 9, 200)
+    s = 2j * np.pi * freq
+    opened = 20e3 / (1 + s * 20e3 * 3e-12)
+    loop_gain = 80.0 / (1 + s / (2 * np.pi * 1e6))
+    closed = opened / (1 + loop_gain)
+    resistance, capacitance = node_impedance(freq, open_loop_impedance(closed, loop_gain), 30e6)
+    assert resistance == pytest.approx(20e3, rel=1e-3)
+    assert capacitance == pytest.approx(3e-12, rel=1e-3)
+
+
+def test_open_loop_impedance_refuses_bad_input():
+    with pytest.raises(ValueError):
+        open_loop_impedance(np.ones(4), np.ones(5))
+    with pytest.raises(ValueError):
+        open_loop_impedance(np.array([1.0, np.nan]), np.ones(2))
+
+
+@pytest.mark.parametrize("bypass, gate", [(3e-12, 0.7e-12), (1e-12, 2e-12)])
+def test_doublet_gives_ratio_and_centre(bypass, gate):
+    freq = np.logspace(3, 10, 400)
+    s = 2j * np.pi * freq
+    resistance = 3.5e3
+    transfer = (1 + s * resistance * bypass) / (1 + s * resistance * (bypass + gate))
+    zero = 1 / (2 * np.pi * resistance * bypass)
+    pole = 1 / (2 * np.pi * resistance * (bypass + gate))
+    ratio, centre = doublet(freq, transfer)
+    assert ratio == pytest.approx(bypass / (bypass + gate), rel=1e-3)
+    assert centre == pytest.approx(np.sqrt(pole * zero), rel=0.02)
+
+
+def test_doublet_refuses_a_flat_or_garbled_transfer():
+    freq = np.logspace(3, 10, 50)
+    with pytest.raises(ValueError):
+        doublet(freq, np.ones(50, dtype=complex))
+    with pytest.raises(ValueError):
+        doublet(freq, np.full(50, 0.5, dtype=complex))
+    with pytest.raises(ValueError):
+        doublet(freq[:10], np.ones(50, dtype=complex))
