@@ -52,8 +52,8 @@ xmx   RXC  RA   VDD  VDD  sg13_lv_pmos w=10u  l=0.5u  ng=1    $ copy of the repl
 xmxc  RX   RB   RXC  VDD  sg13_lv_pmos w=10u  l=0.5u  ng=1    $ cascode, VSD of xmx near 0.4 V
 xmxs  RX   PDB  NS   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1    $ sleep switch
 xmsdc NS   NC   ZSD  VSS  sg13_lv_nmos w=6u   l=0.5u  ng=1    $ cascode at the sink cascode density
-xmsd  ZSD  NS   VSS  VSS  sg13_lv_nmos w=26u  l=1u    ng=2    $ two sink fingers, 1/8 of each side's sink
-xmy   ZY   NS   VSS  VSS  sg13_lv_nmos w=52u  l=1u    ng=4    $ two copies for the source diode
+xmsd  ZSD  NS   VSS  VSS  sg13_lv_nmos w=13u  l=1u    ng=1    $ one sink finger, 1/8 of each side's sink
+xmy   ZY   NS   VSS  VSS  sg13_lv_nmos w=26u  l=1u    ng=2    $ two copies for the source diode
 xmyc  PY   NC   ZY   VSS  sg13_lv_nmos w=12u  l=0.5u  ng=2
 xmys  PS   PDB  PY   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1    $ sleep switch
 xmpsd PS   PS   VDD  VDD  sg13_lv_pmos w=16u  l=2u    ng=2    $ two source fingers at twice the current, so PS settles within the wake-up

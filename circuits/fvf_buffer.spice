@@ -21,7 +21,7 @@ xm2   OUT  G2   VDD  VDD  sg13_lv_pmos w=200u l=0.5u  ng=20   $ moderate inversi
 * and long for the least VDSsat at 125 C.
 xmbc  Y    NC   YC   VSS  sg13_lv_nmos w=200u l=0.5u  ng=20   $ cascode, narrow so that its gates on NC settle within the wake-up
 xmb   YC   NB   VSS  VSS  sg13_lv_nmos w=400u l=1u    ng=50   $ 12.5 x the 20 uA reference
-xms   YC   NS   VSS  VSS  sg13_lv_nmos w=208u l=1u    ng=16   $ 8 x the replica sink diode
+xms   YC   NS   VSS  VSS  sg13_lv_nmos w=104u l=1u    ng=8    $ 8 x the replica sink diode, narrow so that NS settles within the wake-up
 
 * ------------------------------------------------------------------------------
 * Level shifter, rppd with its mirrored source and sink

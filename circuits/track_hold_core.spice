@@ -36,7 +36,7 @@ xbufn VDD  VSS  HN   OUTN GN   GN   NB   NC   NS   PS   PDB  fvf_buffer
 * start, so the next pedestal remembers the last sample. A capacitor from each
 * gate to the other side's hold node takes the opposite charge and cancels
 * most of that memory in the differential output.
-xcxp  SGP  HN   cap_cmim w=2u   l=2u                            $ 6 fF, a larger one costs SFDR at fast
-xcxn  SGN  HP   cap_cmim w=2u   l=2u
+xcxp  SGP  HN   cap_cmim w=2.6u l=2.6u                          $ 10 fF, a larger one costs SFDR at fast
+xcxn  SGN  HP   cap_cmim w=2.6u l=2.6u
 
 .ends track_hold_core

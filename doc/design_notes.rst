@@ -815,3 +815,137 @@ delay cells and clock buffers (81 cells against 61), but clock tree
 synthesis leaves one inverter output unconnected, which
 scripts/stdcell_spice.py rejects, and the flow would make the cells target
 wait two minutes. The leakage of those 20 cells is not counted in pd_current.
+
+10 Buffer rework
+================
+
+10.1 Frame
+----------
+
+The loop of section 6 had 20 dB of gain, because the uncascoded sinks left
+node Y with about 3.8 kohm, no more than the shifter, and its shifter pole sat
+near GB, because the 3 pF at node G sat behind the shifter resistor. The
+rework changes the frame rather than the capacitors:
+
+* The Ib sink and the shifter sink share one NMOS cascode at node Y, biased
+  from the reference's cascode gate NC. Node Y sees one drain, and the sink
+  gates NB and NS no longer see node Y's swing.
+* The compensation sits at node Y (2.5 pF to VSS), so the dominant pole is
+  node Y's own and GB is gm2 over the capacitance of nodes Y and G together.
+* A 3 pF capacitor across the shifter resistor ties node G to node Y above
+  about 15 MHz. The shifter pole becomes a doublet near 12 MHz and 15 MHz,
+  and node G no longer slews through the resistor after each step.
+* The switch's boost capacitor is 2.4 pF and the switch gates are
+  cross-coupled to the other side's hold node through 6 fF (section 3.16).
+
+M1, the shifter resistor and its current, the common mode (0.24 V) and the
+current budget are unchanged. The change went to one fresh reviewer before
+sizing (design review, section 6).
+
+10.2 Loop budget
+----------------
+
+The following table gives the loop of one buffer at each corner, before the
+rework (commit 633fb93) and after it. The fvf_loop bench gives the worst of its
+six cases for DC loop gain, dominant pole, GB and phase margin. Node Y's
+resistance and its capacitance at 30 MHz come from the same bench with 1 A
+into node Y, in hold at the middle of the range, with the loop opened again
+by Blackman's formula. The shifter's doublet is read from node G against
+node Y in that run, as its high-frequency ratio and its centre. gm1, gm2 and
+C_G (M2's gate) come from an operating-point print of one buffer, and the
+node-X pole is gm1 (1 - a)/(2 pi Cx) with a = 0.33, the coupling ratio of the
+settle bench, and Cx = 1.35 pF (load, M1's well, M2's drain). All figures
+are on the schematic (``signoff sim signoff/ilium_track.toml fvf_loop`` at
+each corner, commit 66042f1, and hand runs for the operating point). Before
+the rework, node Y's figures are those of the design review, D7, at slow.
+
+===========================  =========  =========  =========  ==========
+Figure                       tt         slow       fast       slow_cold
+===========================  =========  =========  =========  ==========
+Before: DC loop gain         21.6 dB    20.3 dB    21.5 dB    24.0 dB
+Before: GB                   48.3 MHz   37.4 MHz   58.8 MHz   48.5 MHz
+Before: phase margin         63.0 deg   66.6 deg   61.7 deg   60.3 deg
+Before: node Y               -          3.8 kohm,  -          -
+                                        1.15 pF
+gm1 / gm2 (mS)               3.64/3.41  2.99/2.80  4.26/4.00  4.15/3.84
+C_G, M2's gate (pF)          0.63       0.60       0.67       0.64
+Node Y resistance (kohm)     23.7       3.96       24.6       52.2
+Node Y at 30 MHz (pF)        4.45       5.62       4.20       4.54
+Shifter doublet, ratio       0.79       0.81       0.76       0.80
+Shifter doublet, centre      9.4 MHz    22.7 MHz   8.9 MHz    10.4 MHz
+DC loop gain                 38.1 dB    21.1 dB    39.6 dB    46.2 dB
+Dominant pole                1.09 MHz   3.61 MHz   1.14 MHz   0.44 MHz
+GB                           98.5 MHz   65.6 MHz   117.8 MHz  110.4 MHz
+Node-X pole, hand figure     287 MHz    236 MHz    336 MHz    327 MHz
+Phase margin                 72.5 deg   90.2 deg   71.7 deg   69.7 deg
+===========================  =========  =========  =========  ==========
+
+Before the rework the miss was set by node Y: its resistance was no larger
+than the shifter's, so the loop had 20 dB, and its 1.15 pF behind the
+shifter put the shifter pole near GB. After it, the node-X pole sits about
+three times GB at tt, fast and slow_cold, and the doublet lies a decade below
+GB with a ratio near 0.8, so its tail is small. The DC loop gain reaches
+40 dB only at fast and slow_cold. At tt the cascode sits at the edge of
+saturation and at slow it is in triode (section 10.3), so node Y falls to
+4 kohm there and the loop has 21 dB. GB at slow is 66 MHz, below the 100 MHz
+of the architecture's budget, and the phase margin of 90 degrees there shows
+the loop is not limited by its poles but by its gain and gm2.
+
+
+10.3 Headroom with the cascode
+------------------------------
+
+The following table gives one buffer at 1.14 V at the bottom (0.04 V) and top
+(0.44 V) of the input range, and the least VDS - VDSsat of each device over
+the DC sweep and the tracking period (headroom bench, schematic, commit
+da047e7, whole run of section 10.8). The lower sinks are the Ib sink and the
+shifter sink, and the cascode is the device above them at node Y.
+
+=======================  ==========  ==========  ==========  ==========
+Figure (mV)              tt          slow        fast        slow_cold
+=======================  ==========  ==========  ==========  ==========
+VSG1, bottom / top       467 / 461   459 / 453   444 / 437   537 / 530
+Node X, bottom / top     507 / 901   499 / 893   484 / 877   577 / 970
+Node Y, bottom / top     266 / 260   205 / 200   276 / 270   359 / 351
+Node G, bottom           666         670         692         598
+Least margin, M1         84          103         74          85
+Least margin, M2         74          48          125         30
+Least margin, Ib sink    -4          -49         8           45
+Least margin, cascode    -21         -110        32          81
+Least margin, source     213         150         211         363
+M1 current (uA)          261         260         259         257
+=======================  ==========  ==========  ==========  ==========
+
+At 1.26 V the least margin is -23 mV at tt, -109 mV at slow, -2 mV at fast
+and 41 mV at slow_cold. The cascode and the lower sinks need about 0.30 V at
+node Y at 125 C and 0.25 V at 27 C, and node Y is held below that by M1,
+whose drain-source margin at the bottom of the range sets the static third
+harmonic (section 6.2). The three conditions at 1.14 V leave about 40 mV at
+slow for four devices over a tracking period, so the design keeps M1's margin
+and lets the cascode fall into triode at tt and slow. The headroom row misses,
+with the attempts of section 10.5. M1's current is now within 5 % of the
+250 uA of the reference at every corner, against 10 % to 18 % over it before.
+
+10.4 Current budget
+-------------------
+
+The following table gives the supply current at tt, 1.2 V and 27 C, by branch,
+from an operating-point print of the bias block and one buffer (hand runs,
+schematic) and the track_hold bench's average supply current.
+
+==============================  ==============  ==============
+Branch (uA)                     Before          After
+==============================  ==============  ==============
+M1 and M2, each side            287             275
+Shifter source, each side       121             130
+Replica, its copy, PS diode     61              65
+IREF                            20              20
+Clocks, switches and the rest   51              28
+Total, track_hold bench         948             923
+==============================  ==============  ==============
+
+The totals are the track_hold bench at tt on the extracted core, before (CI
+run on commit 3bbfa5a) and after (whole run on commit da047e7). The branch
+currents are taken with a DC input, so the last row, the rest of the measured
+total, also holds the change of the buffers' currents with the full-scale
+tone.

@@ -39,7 +39,7 @@ set mos {
     mbc             n  200  0.5   20  b  Y            NC       YC           VSS  -
     mb1             n  200  1     25  b  YC           NB       VSS          VSS  -
     mb2             n  200  1     25  b  YC           NB       VSS          VSS  -
-    ms              n  208  1     16  b  YC           NS       VSS          VSS  -
+    ms              n  104  1     8   b  YC           NS       VSS          VSS  -
     msy             n  20   0.13  2   b  YR           PDB      Y            VSS  -
     mps             p  64   2     8   b  GP           PS       VDD          VDD  -
     mpd             p  2    0.13  1   b  GP           PDB      VDD          VDD  -
@@ -584,7 +584,7 @@ foreach sign {-1 1} {
 # plate comes down on a TopMetal1 tab onto the bottom plate. The 4 um between
 # the capacitor and the hold tab keep the two TopMetal1 nets 1.64 um apart.
 
-generate cross cap_cmim {w 2 l 2}
+generate cross cap_cmim {w 2.6 l 2.6}
 lassign [dict get $bbox cross] x1 y1 x2 y2
 set bottom_half [expr {($x2 - $x1) / 2.0}]
 set top_half    [expr {$bottom_half - 0.8}]
