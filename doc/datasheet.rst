@@ -34,7 +34,7 @@ capacitors and both buffers, with bias and clock_phases as schematics).
                  +-----v-----+ BIAS_EN +---------v--------+
                  |   bias    |<--------| wake_sequencer   |---> READY
                  +--+--+--+--+         +---------^--------+
-               NB NS PS |  |                     |
+            NB NC NS PS |  |                     |
    CLK --------+--------|--|---------------------+
                |        |  |
         +------v------+ |  |   TRACK, HOLD

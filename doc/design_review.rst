@@ -383,3 +383,80 @@ the runs made afterwards on the design as built.
        node Y. The phase margin falls to 33 to 37 degrees (fvf_loop on a
        patched copy, schematic).
      - tests/faults/bypass_cap_to_vdd.patch fails phase_margin.
+
+7 Findings of the corner, layout and model work
+===============================================
+
+The corner work, the drawn core and the model were read as netlists, benches,
+waveforms and documents after they landed. The findings that the buffer
+rework takes up are listed in the following table, with the run that shows
+each one closed or open. The findings on the layout (D11, D12) and on the
+model and the documents (D13, D14) are taken up in the next steps and are
+listed in signoff/pending where they touch a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - The loop had 20 dB of gain, because node Y's resistance (3.8 kohm)
+       was no larger than the shifter's, and node Y looked like 1.15 pF at
+       30 MHz through the sink gates, which put the shifter pole near GB
+       (35 MHz to 61 MHz).
+     - high
+     - One cascode over both sinks at node Y, compensation at node Y, and a
+       bypass across the shifter, which turns its pole into a doublet near
+       10 MHz. Node Y reads 24 kohm at tt and fast and 52 kohm at
+       slow_cold, and GB 98 MHz to 118 MHz there. At slow the cascode sits in
+       triode, so node Y reads 4 kohm, the loop 21 dB and GB 66 MHz.
+     - fvf_loop prints the DC loop gain, dominant pole, node Y's
+       resistance and capacitance and the shifter's doublet beside GB at
+       every corner (design notes, section 10.2).
+   * - D8
+     - The hold node takes in node X through M1's gate-source capacitance
+       (coupling ratio 0.33 to 0.37) and node Y through its gate-drain
+       overlap, and node X was 4.4 mV short at slow at the hold edge.
+     - high
+     - M1 is unchanged, because a smaller M1 takes the margin at the top of
+       the range. The faster loop brings node X within 0.7 mV and node Y
+       within 10 mV of their long-track values at the hold edge at every
+       corner, inside the architecture's hold-edge budget, and the coupling
+       ratio reads 0.29 to 0.36.
+     - settle prints node X's and node Y's errors at the hold edge and the
+       coupling ratio at every corner; settling row met.
+   * - D9
+     - After a falling step node Y fell below both sinks' VDSsat and node G
+       recovered through the shifter with a time constant of 2.35 ns.
+     - high
+     - Node G now follows node Y through the bypass, and node Y's own
+       capacitance is the compensation. The least node Y over the track
+       phase after a step reads 0.19 V at tt and 0.14 V at slow, and on the
+       schematic at tt the cascode loses up to 77 mV of margin on the
+       falling side while it recovers. The settle figure is met at every
+       corner.
+     - settle prints the least node Y over the track phase (every run) and
+       the sinks' margins (schematic runs).
+   * - D10
+     - The Ib source was not cascoded.
+     - high
+     - The cascode is built (cascode_ib_source left signoff/pending). It
+       cannot stay saturated at 1.14 V while M1 keeps the margin that its
+       linearity needs, so the headroom row misses (-105 mV at slow).
+     - headroom row, listed in signoff/pending with the attempts of the
+       design notes, section 10.5; crossings in section 10.7.
+   * - D15
+     - track_hold, feedthrough, settle and wake started from ngspice's
+       transient fallback.
+     - low
+     - Each deck sets the sleep state by .nodeset (clock latch, phase nets,
+       bias gates, node G, hold nodes), and the operating point converges
+       directly at tt, slow and fast. At slow_cold no start converges, and
+       each deck says why the fallback's start cannot change its figure:
+       fallback starts 0.13 V apart moved the figures by less than 1 uV.
+     - signoff's fallback note is gone at tt, slow and fast; slow_cold is
+       listed in signoff/pending.

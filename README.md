@@ -1,8 +1,8 @@
 # ilium-track
 
-ilium-track is a differential track-and-hold macro for a 10-bit SAR ADC on IHP SG13G2 with the 1.2 V sg13_lv devices. It samples at 50 MS/s from one supply of 1.14 V to 1.26 V over -40 C to 125 C, sleeps in a power-down mode and wakes to a defined first good sample. Each side has a bootstrapped NMOS switch that samples onto a 1.5 pF cap_cmim hold capacitor, followed by a PMOS flipped voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's level shifter between node Y and the gate of M2 takes its current from a replica branch, so the shift follows the supply and the PMOS thresholds and M1 keeps its drain-source margin at every corner.
+ilium-track is a differential track-and-hold macro for a 10-bit SAR ADC on IHP SG13G2 with the 1.2 V sg13_lv devices. It samples at 50 MS/s from one supply of 1.14 V to 1.26 V over -40 C to 125 C, sleeps in a power-down mode and wakes to a defined first good sample. Each side has a bootstrapped NMOS switch that samples onto a 1.5 pF cap_cmim hold capacitor, followed by a PMOS flipped voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's Ib sink and shifter sink share one cascode at node Y, where the loop is compensated, and a capacitor across the level shifter makes node G follow node Y at high frequency. The shifter takes its current from a replica branch, so the shift follows the supply and the PMOS thresholds and M1 keeps its drain-source margin at every corner.
 
-Every block is transistors, the core (both switches, the twelve hold units and both buffers) is drawn by a Magic script, DRC-clean and LVS-matched, and every bench that holds the core simulates its extracted netlist. The input common mode is 0.24 V. Headroom, loop stability, noise, wake-up and power rows are met at every corner. A Python model of errors and noise takes its parameters from block benches at each corner and is held against the transistors, and the sequencer has a self-checking testbench, a reset test and a routed stock flow. Settling at every corner, SFDR at slow, fast and slow_cold, the model's agreement at slow and the headroom at the hot crossings are open, listed in signoff/pending. The datasheet is doc/datasheet.rst.
+Every block is transistors, the core (both switches, the twelve hold units, both buffers and the cross-coupled gate capacitors) is drawn by a Magic script, DRC-clean and LVS-matched, and every bench that holds the core simulates its extracted netlist. The input common mode is 0.24 V. SFDR, settling, loop stability, noise, wake-up and power rows are met at every corner on the extracted core. A Python model of errors and noise takes its parameters from block benches at each corner, and the sequencer has a self-checking testbench, a reset test and a routed stock flow. The headroom row (the cascode leaves saturation at tt and slow), the model's agreement, the crossings and the items of the design review that the next steps take up are open, listed in signoff/pending. The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -12,7 +12,7 @@ Every block is transistors, the core (both switches, the twelve hold units and b
               +-----v-----+ BIAS_EN +---------v--------+
               |   bias    |<--------| wake_sequencer   |---> READY
               +--+--+--+--+         +---------^--------+
-            NB NS PS |  |                     |
+         NB NC NS PS |  |                     |
 CLK --------+--------|--|---------------------+
             |        |  |
      +------v------+ |  |   TRACK, HOLD
