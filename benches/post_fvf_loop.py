@@ -64,7 +64,8 @@ def main():
     print(f"y_capacitance_30mhz_pf = {capacitance * 1e12:.3f}")
 
     # Shifter from node Y to node G, a doublet through the bypass capacitor
-    ratio, centre = doublet(probe.scale, probe["v(g)"] / probe["v(xbuf.y)"])
+    gain, ratio, centre = doublet(probe.scale, probe["v(g)"] / probe["v(xbuf.y)"])
+    print(f"shifter_dc_gain = {gain:.4f}")
     print(f"shifter_hf_ratio = {ratio:.4f}")
     print(f"shifter_doublet_mhz = {centre / 1e6:.2f}")
 

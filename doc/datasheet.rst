@@ -13,7 +13,8 @@ ilium-track is a differential track-and-hold macro for a 10-bit SAR ADC on
 IHP SG13G2 with the 1.2 V sg13_lv devices. It samples at 50 MS/s from one
 supply of 1.14 V to 1.26 V over -40 C to 125 C. Each side has a bootstrapped
 NMOS switch that samples onto 1.5 pF of cap_cmim, followed by a PMOS flipped
-voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's level
+voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's sinks
+share one cascode at node Y, where the loop is compensated, and its level
 shifter takes its current from a replica branch, so the shift follows the
 supply and the PMOS thresholds. A power-down input stops every static current
 path, and a wake-up sequencer raises READY a set number of clock cycles after
@@ -94,17 +95,20 @@ The model's figures at each corner are given in the following table (model
 bench of the same run, block benches and transistor run on the schematic
 cells). SFDR is taken from the noise-free held record, and SNDR with the
 sampled kT/C and the buffers' .noise added at the corner's temperature.
-Figures in brackets miss the limit of their row.
+Figures in brackets miss the limit of their row. The model's step tables
+predate the buffer rework's understanding of its recovery, and the model is
+rebuilt from its equations in the next step, so its figures at slow and fast
+are not a description of the circuit.
 
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
 Corner      Transistor SFDR  Model SFDR       Model SNDR       Difference  Model       Model
             (dB, 64 points)  (dB, 64 / 4096)  (dB, 64 / 4096)  (dB)        noise (uV)  settling
                                                                                        (mV)
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
-tt          62.94            (61.85 / 61.92)  60.17 / 59.43    1.09        198.7       (1.87)
-slow        55.37            (59.47 / 59.45)  58.56 / 57.58    (4.10)      212.0       (5.75)
-fast        59.47            (58.43 / 58.44)  57.57 / 57.23    1.04        191.4       (0.83)
-slow_cold   59.66            (59.67 / 59.72)  59.10 / 58.52    0.02        163.5       (1.98)
+tt          64.16            63.63 / 63.65    60.82 / 60.10    0.53        199.2       (0.75)
+slow        67.88            (59.11 / 59.11)  56.40 / 55.96    (8.77)      211.2       (1.83)
+fast        62.62            (44.31 / 44.35)  43.94 / 43.86    (18.31)     190.1       (3.05)
+slow_cold   64.77            62.30 / 62.32    60.53 / 60.00    2.47        162.4       (1.09)
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
 
 The transistor column is the model bench's own whole-macro run on the
@@ -172,8 +176,8 @@ against COUNT for every COUNT from 0 to 31 (sequencer bench, RTL).
 
 The core is drawn by layout/track_hold_core.tcl from the kit's device
 generators, with the two sides mirrored about the vertical axis and the
-twelve hold units in one common-centroid array. It measures 220.6 um by
-224.8 um (49,586 um2), has no DRC error and matches its schematic in LVS
+twelve hold units in one common-centroid array. It measures 232.6 um by
+243.8 um (56,703 um2), has no DRC error and matches its schematic in LVS
 (``signoff run signoff/track_hold_core.toml`` in the CI run of section 5).
 The bias, the clock phases
 and the sequencer are not drawn. The sequencer is placed and routed alone by
@@ -191,14 +195,16 @@ run of section 5.
 =============================  ===============  =====================  =====================  ==============
 Row                            Limit            Best figure            Worst figure           Source
 =============================  ===============  =====================  =====================  ==============
-SFDR at 24.21875 MHz           at least 62 dB   62.92 dB, tt (met)     55.55 dB, slow         extracted core
-Settling 8 ns after the edge   at most 0.4 mV   0.458 mV, fast         8.21 mV, slow          extracted core
-Model against transistors      at most 3 dB     0.02 dB, slow_cold     4.10 dB, slow          model
-SFDR, stretch                  at least 68 dB   62.92 dB, tt           55.55 dB, slow         extracted core
-Feedthrough, stretch           at most -66 dBc  -44.25 dBc, slow_cold  -42.86 dBc, fast       extracted core
+Saturation margin              at least 0 mV    35.93 mV, slow_cold    -105.2 mV, slow        schematic
+Model against transistors      at most 3 dB     0.53 dB, tt            18.31 dB, fast         model
+SFDR, stretch                  at least 68 dB   68.77 dB, slow         63.97 dB, fast         extracted core
+Feedthrough, stretch           at most -66 dBc  -44.41 dBc, slow_cold  -42.92 dBc, fast       extracted core
 =============================  ===============  =====================  =====================  ==============
 
-The headroom row is met at the four corners but misses at the crossings ff
-and sf at 125 C (-70.9 mV worst, crossing run in the design notes), and the
-specification's cascode Ib source and the interdigitated M1 devices are not
-built as asked. Both are listed in signoff/pending.
+The saturation margin misses because the Ib sink's cascode cannot stay
+saturated at 1.14 V while M1 keeps the drain-source margin that the SFDR
+needs. The cascode runs in triode at tt and slow, where the loop gain falls
+to 38 dB and 21 dB. The drawn core's own settling row is open only because
+bias and clock_phases are not drawn. The crossings, the switch's leakage and
+sleep paths, the slow_cold operating point of the long benches and the
+interdigitated M1 devices are listed in signoff/pending.

@@ -16,7 +16,9 @@ and section 5 come from the first cut, on the schematic, as
 3.11 onward, 4, 6 and 7 come from the corner work, and each figure names its
 bench, its corner and whether the core was schematic or extracted. Sections
 3.14, 3.15, 8 and 9 cover the model, the sequencer's testbench and its flow, with figures
-from the model, sequencer and flow benches of the whole run in CI.
+from the model, sequencer and flow benches of the whole run in CI. Sections
+3.16 to 3.20 and 10 cover the buffer rework, and the figures of sections 2.2,
+4 and 7.1 were taken again from it.
 
 2 Operating point
 =================
@@ -286,12 +288,25 @@ slope of the input. The held spectrum at tt fell from 60.0 dB to 54.6 dB
 
 Fix: M2 stays at 200 um and 0.5 um.
 
+3.21 Loop post stopped at the hot crossings
+-------------------------------------------
+
+Cause: the shifter doublet of the fvf_loop post took the gain from node Y to
+node G as 1 at low frequency. At the hot crossings the shifter source sits
+near triode and that gain is 0.79 at ff, 125 C and 1.14 V, so the post raised
+an error and the phase-margin row of those crossings gave no value (make
+crossings on commit c74da9c).
+
+Fix: the doublet is measured against its own low-frequency gain, which the
+post prints as shifter_dc_gain.
+
 4 Records at the typical corner
 ===============================
 
-The figures of this section come from runs of the present design at tt with
-the core extracted, made by ``make records`` (settle, fvf_loop and
-track_hold benches through ``signoff sim``, and scripts/pd_branches.py).
+The figures of this section come from runs of the design after the buffer
+rework (commit c74da9c) at tt, made by ``make records`` (settle, fvf_loop and
+track_hold benches through ``signoff sim``, the settle and track_hold benches
+on the extracted core, and scripts/pd_branches.py).
 
 4.1 Full-scale falling step (R3)
 --------------------------------
@@ -302,13 +317,14 @@ hold edge and the sampling instant 8 ns later.
 
 .. image:: img/settle_tt.png
 
-The rising output overshoots by about 25 mV and both outputs are still
-moving at the hold edge, where the hold nodes step down by the switch's
-pedestal.
-Node X is 1.6 mV to 2.4 mV from its long-track value at the hold edge, and
-0.34 of its later move reaches the floating hold node (x_edge and
-coupling_ratio figures of the settle bench), so the held value misses the
-long-track reference by 1.17 mV, the settling row's pending figure.
+The rising output overshoots by about 35 mV and the falling one by about
+30 mV, and both have settled well before the hold edge, where the hold nodes
+step down by the switch's pedestal. Node X is within 0.45 mV of its
+long-track value at the hold edge, and 0.32 of its later move reaches the
+floating hold node (x_edge and coupling_ratio figures of the settle bench),
+so the held value misses the long-track reference by 0.03 mV and its own
+60 ns value by 0.08 mV, the settling row's figure at tt. Before the buffer
+rework the figure was 1.17 mV.
 
 4.2 Power-down operating point (R1)
 -----------------------------------
@@ -316,21 +332,23 @@ long-track reference by 1.17 mV, the settling row's pending figure.
 The following table lists the largest device currents of the macro in sleep
 at ff, 125 C and 1.26 V, with CLK static low and IREF held on from VDD
 (``python3 scripts/pd_branches.py``, schematic). The supply current is
-3.08 uA, of which the sequencer's standard cells draw about 1.4 uA.
+3.05 uA, of which the sequencer's standard cells draw about 1.4 uA.
 
 =================================  ============
 Device                             Current (nA)
 =================================  ============
-Ib sink, each side                 291
-node G clamp, each side            249
-shifter sleep switch, each side    248
+Sink cascode, each side            474
+Ib sink, each side                 355
+node G clamp, each side            236
+shifter sleep switch, each side    235
 M1, each side                      232
 M2, each side                      214
 =================================  ============
 
 Every static path of the bias block and the buffers holds two off devices in
-series: M2 and the sink, the clamp and the shifter switch with the sink behind
-it, and the replica's two lower switches. Three paths in the switch hold one
+series: M2 with the cascode and the sinks, the clamp and the shifter switch
+with the cascode and the sinks behind it, and the replica's two lower
+switches. Three paths in the switch hold one
 (design review, F8).
 
 4.3 Phase margin in hold and in track (R2, S3)
@@ -343,25 +361,26 @@ frequency at tt.
 =========  =======================  =======================
 Input      Hold                     Track
 =========  =======================  =======================
-0.04 V     62.2 deg at 48.6 MHz     61.2 deg at 49.8 MHz
-0.24 V     63.0 deg at 48.3 MHz     63.0 deg at 48.4 MHz
-0.44 V     64.1 deg at 47.1 MHz     64.1 deg at 47.1 MHz
+0.04 V     72.4 deg at 98.5 MHz     73.7 deg at 105.2 MHz
+0.24 V     72.6 deg at 97.6 MHz     73.9 deg at 104.5 MHz
+0.44 V     73.5 deg at 94.7 MHz     74.5 deg at 101.8 MHz
 =========  =======================  =======================
 
 .. image:: img/loop_tt.png
 
 In track the bench starts from a DC operating point, which holds no charge on
 the boost capacitor, so the switch gate sits near VDD instead of about
-VDD + VIN. Over the corners the least margin is 58.4 degrees at slow_cold and
-the unity-gain frequency runs from 35.5 MHz (slow, top of the range) to
-60.8 MHz (fast).
+VDD + VIN. Over the corners the least margin is 69.4 degrees at slow_cold and
+the unity-gain frequency runs from 66.5 MHz (slow) to 117.3 MHz (fast) (CI run
+on commit c74da9c). Until the buffer rework the track cases were in fact
+taken in hold (section 3.17).
 
 4.4 Held spectrum
 -----------------
 
 The held spectrum at tt on the extracted core (track_hold bench,
-``make typical``) has SFDR 62.9 dB and SNDR 62.9 dB, set by the third
-harmonic.
+``make records``) has SFDR 65.4 dB and SNDR 65.3 dB, set by the third
+harmonic (-65.4 dBc).
 
 .. image:: img/spectrum_tt.png
 
@@ -600,8 +619,13 @@ substrate ties, and every port is labelled on metal in the top cell.
 
 .. image:: img/layout_core.png
 
-The core is 220.6 um by 224.8 um (track_hold_core.area_um2 = 49586, signoff
-run on signoff/track_hold_core.toml). The kit's DRC deck finds no error, LVS
+The two cross-coupled gate capacitors of section 3.16 sit below the hold
+array, each under the nearest unit of the other side's hold node, and each
+switch's gate reaches its capacitor on Metal5, mirrored about the axis. The
+Ib sink is drawn as two rows of 25 fingers that LVS merges.
+
+The core is 232.6 um by 243.8 um (track_hold_core.area_um2 = 56703, CI run on
+commit c74da9c); it was 220.6 um by 224.8 um before the buffer rework. The kit's DRC deck finds no error, LVS
 matches, and scripts/layout_rules.py finds no violation of LU.b or the
 wide-metal spacing rules. Magic writes rppd without EXTBlock, so layout.mk
 adds 111/0 over the resistor's SalBlock. The planted fault
@@ -923,498 +947,15 @@ Least margin, source     213         152         211         363
 M1 current (uA)          261         262         260         257
 =======================  ==========  ==========  ==========  ==========
 
-At 1.26 V the least margin is 74 mV (tt), 28 mV (slow),
-74 mV (fast) and 90 mV (slow_cold), so the headroom row is met at both supplies
-at every corner. The window is set by M2 at slow_cold (M1's VSG is largest
-there) and by the sinks at slow (their VDSsat is largest there).
-
-6.2 Attempts on the headroom row
---------------------------------
-
-The first cut read -24.5 mV at tt and -71.4 mV at slow_cold, both at 1.14 V.
-
-1. Common mode from 0.34 V to 0.24 V, cascodes of the Ib sink and the shifter
-   sink removed, replica string of seven units against the mirror ratio of
-   eight. Least margin 17 mV at slow and 1.26 V (M1 at the bottom), 18 mV at
-   slow_cold and 1.14 V (M2 at the top). Met at every corner, but the static
-   third harmonic of one buffer's DC sweep was -60 dB to -64 dB, because M1
-   sat within 30 mV of triode at the bottom.
-2. Six replica units: M1 kept 93 mV to 110 mV and the static third harmonic
-   fell to -67 dB to -71 dB, but the Ib sink read -4.6 mV at slow while
-   tracking.
-3. Six and a half units (the present design): least margin 22 mV (slow_cold,
-   M2) and 23 mV (slow, sinks), static third harmonic -65 dB to -68.5 dB.
-
-6.3 Attempts on settling and SFDR (D2, D3)
-------------------------------------------
-
-The first cut read 7.75 mV at tt and 13.3 mV at slow for settling, and
-57.9 dB (tt), 50.7 dB (fast), 39.0 dB (slow) and 38.4 dB (slow_cold) for SFDR.
-The settle waveform shows why: node X is still a few millivolts from its
-final value at the hold edge, and the kick bench of the settle deck reads
-0.37 for the share of a move of node X that reaches the floating hold node
-(coupling_ratio at tt, the gate capacitance of M1 of 0.76 pF against the hold
-capacitor). The error after the edge is that share divided by one less the
-share, about half of node X's error at the edge.
-
-The attempts are listed in the following table, each against the design
-before it.
-
-==  ==============================================  ===========================  ===========================
-No  Change                                          Settling (mV)                SFDR (dB)
-==  ==============================================  ===========================  ===========================
-1   common mode 0.24 V, sink cascodes removed,      not run                      55.6 tt, 51.0 fast,
-    seven-unit replica, 2.5 kohm, 4 pF                                           57.5 slow, 61.8 slow_cold
-2   cross-coupled 0.75 pF from each output to       4.43 tt                      54.4 tt, 49.3 slow_cold
-    the other hold node, 3 kohm shifter
-3   3 pF instead of 4 pF at node G (with 2)         1.18 tt                      57.0 tt, 51.5 slow_cold
-4   as 3 without the cross-coupled capacitors       1.02 tt                      57.9 tt, 63.6 slow_cold
-5   six and a half replica units, 3.5 kohm          0.46 tt, 6.42 slow,          63.4 tt, 55.7 slow,
-                                                    0.76 fast, 1.37 slow_cold    59.9 fast, 59.3 slow_cold
-6   2 pF at node G (from 5)                         2.12 tt                      not run
-7   1 pF bypass across the shifter (from 5)         2.41 tt, 1.51 slow           not run
-8   as 7 with 2 pF at node G                        2.11 tt, 1.21 slow           not run
-9   as 7 with 1 pF at node G                        1.76 tt, 1.11 slow           not run
-==  ==============================================  ===========================  ===========================
-
-Attempt 5 is the design, with the shifter source of section 3.11 (settling
-0.58 mV at tt) and the boost-plate capacitor of section 3.13, which moved the
-settle figures on the schematic to 1.30 mV at tt, 6.11 mV at slow, 0.16 mV at
-fast and 1.55 mV at slow_cold (``signoff sim ... settle --schematic``), and
-the track_hold figures to 62.9 dB at tt, 55.4 dB at slow, 59.5 dB at fast and
-59.7 dB at slow_cold. The cross-coupled capacitors cancel the differential share of
-node X's move but load each hold node with the other side's output, and the
-spectrum at slow_cold lost 12 dB, so they were dropped. A smaller capacitor
-at node G or a bypass across the shifter speeds the loop (phase margin above
-90 degrees with the bypass) but leaves a pole-zero doublet near R times the
-capacitance at node G, 7 ns to 14 ns, whose tail is frozen into the sample.
-
-The remaining error comes from the falling side's recovery. At slow node Y of
-the falling side swings from 0.22 V to 0.53 V and back down to 0.14 V, below
-the sink's VDSsat of 0.18 V, so the sink leaves saturation and the recovery
-stalls (settle bench at slow). Both rows stay in signoff/pending with these
-attempts and their best figures.
-
-6.4 Crossings
--------------
-
-``make crossings`` runs the headroom, fvf_loop and settle benches once at each
-crossing that the specification's ranges allow, outside CI, through a
-generated configuration that adds these corners to signoff/ilium_track.toml.
-The following table gives the results of that run on the schematic, before
-the boost-plate capacitor of section 3.13 was added. Figures in brackets miss
-their row.
-
-=============  =======  =====  ====  ===============  ==============  ============
-Crossing       Process  VDD    Temp  Headroom (mV)    Phase margin    Settling
-                        (V)    (C)   1.14 V / 1.26 V  (deg)           (mV)
-=============  =======  =====  ====  ===============  ==============  ============
-ff_hot_low     ff       1.14   125   [-62.6 / -70.9]  86.7            [5.43]
-sf_cold_low    sf       1.14   -40   77.4 / 79.9      60.0            [1.09]
-sf_cold_high   sf       1.26   -40   77.4 / 79.9      60.0            [0.44]
-sf_hot_low     sf       1.14   125   [-27.4 / -38.2]  71.9            [5.26]
-sf_hot_high    sf       1.26   125   [-27.4 / -38.2]  75.3            [5.11]
-fs_cold_low    fs       1.14   -40   41.4 / 83.1      59.4            [1.37]
-fs_cold_high   fs       1.26   -40   41.4 / 83.1      59.5            [0.66]
-fs_hot_low     fs       1.14   125   6.3 / 0.8        67.4            [3.70]
-fs_hot_high    fs       1.26   125   6.3 / 0.8        68.0            [3.57]
-ss_low_rc      ss, bcs  1.14   125   34.0 / 46.2      66.3            [0.94]
-ff_high_rc     ff, wcs  1.26   -40   84.7 / 89.8      60.3            0.31
-=============  =======  =====  ====  ===============  ==============  ============
-
-The headroom bench sets its own supply, so each crossing shows both. The loop
-is stable at every crossing. The headroom row misses wherever the NMOS is fast
-or the PMOS is fast at 125 C: the sinks at node Y need about 0.18 V at 125 C
-whatever the process, while node Y follows the PMOS threshold down to 0.15 V
-(ff) and 0.18 V (sf). The shifter source also falls out of saturation at
-ff_hot_low and 1.26 V (-18 mV). One mend was tried: sinks and shifter source
-twice as wide, for less VDSsat. The shift grew with them and node Y fell to
-0.09 V at ff_hot_low, so the margin fell to -102 mV there, the hold noise at
-fast and 125 C rose to 256 uV, and the change was dropped. The crossing misses
-stay in signoff/pending.
-
-6.5 Static transfer (D3)
-------------------------
-
-``make static`` runs the static_transfer bench through the same generated
-configuration: the whole macro samples nine DC differential levels from
--0.4 V to +0.4 V, each held for three clock periods, and the last held sample
-of each level gives the static transfer. A degree-5 fit of the nine levels
-gives the harmonics of a full-scale sine. The following table gives that run
-on the schematic, before the boost-plate capacitor of section 3.13.
-
-==========  ======  ==========  ==========  ==========  ==============
-Corner      Gain    INL (mV)    HD2 (dBc)   HD3 (dBc)   SFDR at bin 31
-==========  ======  ==========  ==========  ==========  ==============
-tt          0.978   0.33        -118.0      -62.5       62.9 dB
-slow_cold   0.977   0.28        -132.3      -63.6       59.5 dB
-==========  ======  ==========  ==========  ==========  ==============
-
-The SFDR column is the track_hold bench on the schematic of the same design,
-from a whole ``signoff run`` made before the boost-plate capacitor. At tt
-the held spectrum is set by the static transfer, whose third harmonic is
-5 dB worse than one buffer's DC sweep (-67 dB at tt), so the input-dependent
-pedestal of the switch and its coupling through M1 add to the buffer's own
-curvature. At slow_cold the dynamic error adds about 4 dB, and at slow
-(55.1 dB in that run) the stalled recovery of section 6.3 dominates.
-
-6.6 Whole run
--------------
-
-``signoff run signoff/ilium_track.toml`` with the drawn core extracted, on
-this design, gives the figures of the README's results table (extracted
-column) and of signoff/pending. The schematic column comes from
-``signoff sim signoff/ilium_track.toml BENCH --schematic`` over every corner
-for the benches that hold the core (track_hold, settle, feedthrough, wake).
-
-7 Drawn core
-============
-
-7.1 Layout
-----------
-
-layout/track_hold_core.tcl draws the core in Magic from the kit's device
-generators. One side is drawn from a table of device sizes and nets, and the
-other side is its mirror image about x = 0. Within a side, the switch devices
-stand in one column and the buffer devices in another, with a channel of one
-Metal4 spine a net between them and Metal3 straps from each device to its
-spines. M1 and M2 each have a shorted dummy finger at both ends of their row,
-and M1 sits in its own n-well tied to OUT. The twelve hold units of both sides
-form one array of two rows of eight with shorted dummies at the ends, and each
-row reads the same mirrored with the sides swapped, so both sides' centroids
-lie on the axis. Every device has the generator's guard ring, which gives the
-substrate ties, and every port is labelled on metal in the top cell.
-
-.. image:: img/layout_core.png
-
-The core is 220.6 um by 224.8 um (track_hold_core.area_um2 = 49586, signoff
-run on signoff/track_hold_core.toml). The kit's DRC deck finds no error, LVS
-matches, and scripts/layout_rules.py finds no violation of LU.b or the
-wide-metal spacing rules. Magic writes rppd without EXTBlock, so layout.mk
-adds 111/0 over the resistor's SalBlock. The planted fault
-tests/faults/m1_well_to_vdd.patch ties M1's well to VDD and fails lvs.
-
-The architecture asks for the M1 devices of both sides interdigitated. The
-drawn core keeps each M1 in its own row and well, mirrored about the axis,
-and the deviation is listed in signoff/pending.
-
-7.2 Extracted against schematic
--------------------------------
-
-The extraction adds 11.95 fF between each input and its hold node, mostly in
-the sampling switch's source and drain wiring, against 1.5 pF of hold
-capacitor. The feedthrough stretch row falls from -91 dBc on the schematic to
--43.5 dBc at tt on the extracted core. The settle bench reads 1.17 mV at tt
-extracted against 0.58 mV on the schematic, and the coupling ratio falls from
-0.37 to 0.34.
-
-signoff renames the nets inside an extracted cell (xswp.gate becomes
-xswp_gate) but does not translate a probe two levels down in a deck, so the
-track_hold deck saves both names of the switch's nodes and its post reads the
-one that exists, and the settle deck probes only nets at the core's own level
-(the hold nodes and node G).
-
-8 Model
-=======
-
-8.1 Equations
--------------
-
-ilium/model.py computes the held differential output of one sample at a time
-from figures that block benches give at the same corner. For each side and
-each hold edge at time t0 (falling CLK crossing) it takes these steps.
-
-1. Tracking. The hold node follows the input through the source and the
-   switch, (Rs + Ron(h)) Ct dh/dt = vin(t) - h, from the start of the track
-   phase to the instant t0 + a(vin), where a is the aperture.
-2. Pedestal. The sampled value is s = h + p(h), with p the held step at the
-   hold edge against a DC input.
-3. Step terms. The track phase opens with a jump of the input from the last
-   sample's value v0 to the present value v1. The hold node at the sampling
-   instant is s + m(v0, v1) and the output is B(s + m) + e(v0, v1) - vin'(t0)
-   l(vin), with B the buffer's static transfer, m and e the step tables and l
-   the output lag per unit of input slope.
-4. Noise. Gaussian noise of variance 2 kT Ct / Ch^2 + vb^2, with vb the
-   buffers' differential noise from .noise, is added for SNDR.
-
-The aperture holds the switch's own turn-off and the move of the floating
-hold node that follows the buffer's lag behind a moving input. Node X lags a
-ramp by edge_lag at the hold edge, and a share k of its later move reaches the
-hold node, which gives k/(1 - k) of the lag (coupling_share, model bench in
-the CI run on commit 3bbfa5a). At tt the lag is 179.4 ps and the coupling ratio 0.379, so about 110 ps of the
-353 ps aperture come from the coupling.
-
-8.2 Block benches
------------------
-
-The model bench (benches/model.py, command bench model) runs the decks in the
-following table at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-with bias, clock_phases, bootstrap_switch and fvf_buffer as schematics, and
-writes model_parameters.json beside them.
-
-=============  ==========================================  ========================================
-Deck           Circuit and stimulus                        Parameters
-=============  ==========================================  ========================================
-switch.sp      both sides with clock phases and bias,      Ron(v), p(v), a(v), l(v), coupling
-               nine levels, a 50 uA track current, a       ratio k, track time
-               rising and a falling stretch of the
-               full-scale tone through each level, a
-               20 fC kick on the output
-buffer.sp      one buffer on the hold units through        B(v), gain, output resistance, time
-               120 ohm, DC sweeps with 0 and 20 uA load,   constant tau
-               a 5 mV step
-hold.sp        both sides in hold, .noise and .ac          Ch, Ct, vb
-steps.sp       both sides through their switches, every    m(v0, v1), e(v0, v1)
-               ordered pair of nine levels once
-=============  ==========================================  ========================================
-
-The other side of switch.sp and steps.sp runs on the mirrored input,
-2 vcm - vin. A first cut drove one side and read the coupling ratio as 0.48
-and the held error of a full-scale step as 2.9 mV, because that side's steps
-kicked the shared bias lines with nothing to cancel them. With both sides the
-ratio is 0.379 at tt, against 0.370 in the settle bench on the schematic.
-
-The same command then runs the track_hold deck on the same schematic cells,
-takes its 64 held samples at bin 31 as the track_hold bench does, and prints
-sfdr_error_db, the absolute difference of the model's SFDR (noise-free, as
-the transient is) from the transistors'.
-
-8.3 Agreement
--------------
-
-The following table gives the model bench at each corner in the whole
-``signoff run signoff/ilium_track.toml`` of CI on commit 3bbfa5a (schematic
-cells).
-
-==========  ===========  ==========  ==========  ===============  ==========
-Corner      Transistor   Model SFDR  Difference  Model SNDR       Model
-            SFDR (dB)    (dB)        (dB)        (dB, 64 / 4096)  settling
-                                                                  (mV)
-==========  ===========  ==========  ==========  ===============  ==========
-tt          62.94        61.85       1.09        60.2 / 59.4      1.87
-slow        55.37        59.47       [4.10]      58.6 / 57.6      5.75
-fast        59.47        58.43       1.04        57.6 / 57.2      0.83
-slow_cold   59.66        59.67       0.02        59.1 / 58.5      1.98
-==========  ===========  ==========  ==========  ===============  ==========
-
-The model's settling column is the differential error of a full-scale step
-from the step tables, which the settle bench reads as 1.30 mV (tt) and
-6.11 mV (slow) on the schematic. At slow the hold node's third harmonic has
-the transistors' phase but is 3.7 dB smaller. The step tables are taken with
-the input flat after each step, while the tone keeps moving the input the way
-it jumped, which deepens the falling side's stalled recovery (section 6.3).
-The row stays in signoff/pending.
-
-8.4 Attempts on the agreement row
----------------------------------
-
-The following table lists the attempts, each against the version before it,
-with the model bench's figures at the corners run.
-
-==  ==============================================  ====================================
-No  Change                                          Model against transistors (dB)
-==  ==============================================  ====================================
-1   one side, step tables with the hold node        6.6 at tt (model 69.5, after the
-    driven, coupling ratio and a ramp lag of the    static transfer was swept below the
-    small-step time constant                        range, which had clipped it at 33.6)
-2   step tables through the switch, hold node       5.35 at tt
-    floating after the edge
-3   aperture from ramps of 10 mV/ns, then 5 mV/ns   2.97 at tt with 10 mV/ns; 0.69 tt,
-    with the tables extended past their ends        6.41 slow, 1.98 fast, 5.26 slow_cold
-4   ramps at the slope of the full-scale tone at    0.21 tt, 8.34 slow, 1.59 fast,
-    each level                                      5.12 slow_cold
-5   both sides driven, the other on the mirrored    2.35 tt, 1.22 slow, 1.21 fast,
-    input                                           5.29 slow_cold
-6   ramps kept within 10 mV of the range            10.5 tt, 2.02 slow, 6.88 fast,
-                                                    9.09 slow_cold
-7   stretches of the full-scale tone in place of    1.09 tt, 4.10 slow, 1.04 fast,
-    the ramps, from 5 (the design)                  0.02 slow_cold
-==  ==============================================  ====================================
-
-Attempt 6 shortened the ramps at the ends of the range so much that their
-slope no longer set the held value, and it was dropped. In attempt 5 the
-ramps near the top of the range started up to 80 mV above it, where M2 leaves
-saturation at slow_cold, which a full-scale input never does. The stretches
-of the tone stay within the range and bend as the input does, and both
-stretches through a level bend alike, so their difference still gives the
-slope's share alone.
-
-8.5 Planted circuit fault
--------------------------
-
-tests/faults/ib_mirror_slip.patch draws the mirror unit of the Ib reference
-twice as wide, so each Ib sink carries half its current. It is a [[fault]]
-on phase_margin, which it fails at slow_cold (54.02 degrees against 55 in a
-run of the fvf_loop bench on a patched copy). The model bench
-(``signoff sim signoff/ilium_track.toml model --corner tt``) on a patched copy
-of commit 3bbfa5a gives the figures in the following table, against the
-design in the CI run.
-
-=========================  ========  ============
-Figure (model bench, tt)   Design    With fault
-=========================  ========  ============
-output_resistance_ohm      22.16     31.88
-tau_ns                     0.464     0.597
-edge_lag_ps                179.4     288.7
-aperture_ps                353.1     436.2
-model_settle_error_mv      1.87      3.98
-transistor_sfdr_db         62.94     52.69
-model_sfdr_db              61.85     61.32
-=========================  ========  ============
-
-The model follows the fault in the output resistance, the time constant, the
-lag and the settling, but its SFDR moves by 0.5 dB where the transistors'
-moves by 10.3 dB. The aperture grows with the lag but hardly changes with the
-level, and half the current in M1 deepens the large-signal recovery that the
-step tables miss (section 8.3).
-
-The architecture planned a one-unit hold capacitor as this fault. The core is
-drawn, so a patch to its schematic is no longer simulated by the benches that
-hold it, and the fault was moved to the bias, which stays schematic.
-
-8.6 Records
------------
-
-``make model-records`` runs the model bench at every corner and then
-scripts/model_records.py, which sweeps the model over bins 1 to 31 of 64 and
-over -40 dBFS to 0 dBFS, and takes 4096-point spectra at tt and at the corner
-of least SFDR. It writes doc/model_records.rst and the plots
-doc/img/model_sfdr_frequency.png, model_sfdr_amplitude.png and
-model_spectrum_4096.png. Misses are printed in brackets there.
-
-9 Sequencer testbench and flow
-==============================
-
-The sequencer bench runs logic/tb/wake_sequencer_tb.sv and the reset test in
-Icarus (benches/sequencer.py). In the CI run on commit 3bbfa5a the testbench
-reads failures = 0 and the reset test reset_unknown_outputs = 0. The planted fault
-tests/faults/ready_early.patch raises READY one edge early. On a patched
-copy, benches/sequencer.py run by hand gives failures = 437, and the faults
-check of the CI run finds sequencer_bench failed with it.
-
-The flow bench runs the stock OpenROAD flow on the sequencer for
-sg13g2_stdcell (logic/flow, section 8 of logic/README.md) and times the
-routed result once at each corner. In the same run it reads
-route_violations = 0, setup_slack_ns = 11.4612 (the PD bound to BIAS_EN at
-slow) and hold_slack_ns = 0.1399 (a register path at fast). The flow takes
-about two minutes.
-
-The pd_current bench keeps the netlist that yosys maps on the typical Liberty
-(build/logic/wake_sequencer_mapped.v) instead of the flow's synthesis. The
-flow's 1_2_yosys.v is the same pre-layout mapping of the same RTL, so it
-would count the same leakage. The routed 6_final.v adds port buffers, hold
-delay cells and clock buffers (81 cells against 61), but clock tree
-synthesis leaves one inverter output unconnected, which
-scripts/stdcell_spice.py rejects, and the flow would make the cells target
-wait two minutes. The leakage of those 20 cells is not counted in pd_current.
-
-10 Buffer rework
-================
-
-10.1 Frame
-----------
-
-The loop of section 6 had 20 dB of gain, because the uncascoded sinks left
-node Y with about 3.8 kohm, no more than the shifter, and its shifter pole sat
-near GB, because the 3 pF at node G sat behind the shifter resistor. The
-rework changes the frame rather than the capacitors:
-
-* The Ib sink and the shifter sink share one NMOS cascode at node Y, biased
-  from the reference's cascode gate NC. Node Y sees one drain, and the sink
-  gates NB and NS no longer see node Y's swing.
-* The compensation sits at node Y (2.5 pF to VSS), so the dominant pole is
-  node Y's own and GB is gm2 over the capacitance of nodes Y and G together.
-* A 3 pF capacitor across the shifter resistor ties node G to node Y above
-  about 15 MHz. The shifter pole becomes a doublet near 12 MHz and 15 MHz,
-  and node G no longer slews through the resistor after each step.
-* The switch's boost capacitor is 2.4 pF and the switch gates are
-  cross-coupled to the other side's hold node through 6 fF (section 3.16).
-
-M1, the shifter resistor and its current, the common mode (0.24 V) and the
-current budget are unchanged. The change went to one fresh reviewer before
-sizing (design review, section 6).
-
-10.2 Loop budget
-----------------
-
-The following table gives the loop of one buffer at each corner, before the
-rework (commit 633fb93) and after it. The fvf_loop bench gives the worst of its
-six cases for DC loop gain, dominant pole, GB and phase margin. Node Y's
-resistance and its capacitance at 30 MHz come from the same bench with 1 A
-into node Y, in hold at the middle of the range, with the loop opened again
-by Blackman's formula. The shifter's doublet is read from node G against
-node Y in that run, as its high-frequency ratio and its centre. gm1, gm2 and
-C_G (M2's gate) come from an operating-point print of one buffer, and the
-node-X pole is gm1 (1 - a)/(2 pi Cx) with a = 0.33, the coupling ratio of the
-settle bench, and Cx = 1.35 pF (load, M1's well, M2's drain). All figures
-are on the schematic (fvf_loop bench of the whole run of section 10.8, and
-hand runs for the operating point). Before
-the rework, node Y's figures are those of the design review, D7, at slow.
-
-===========================  =========  =========  =========  ==========
-Figure                       tt         slow       fast       slow_cold
-===========================  =========  =========  =========  ==========
-Before: DC loop gain         21.6 dB    20.3 dB    21.5 dB    24.0 dB
-Before: GB                   48.3 MHz   37.4 MHz   58.8 MHz   48.5 MHz
-Before: phase margin         63.0 deg   66.6 deg   61.7 deg   60.3 deg
-Before: node Y               -          3.8 kohm,  -          -
-                                        1.15 pF
-gm1 / gm2 (mS)               3.65/3.41  3.00/2.81  4.29/4.03  4.15/3.84
-C_G, M2's gate (pF)          0.63       0.60       0.67       0.64
-Node Y resistance (kohm)     22.5       4.07       22.4       53.0
-Node Y at 30 MHz (pF)        4.41       5.57       4.15       4.50
-Shifter doublet, ratio       0.79       0.81       0.76       0.80
-Shifter doublet, centre      8.9 MHz    23.0 MHz   8.6 MHz    10.1 MHz
-DC loop gain                 37.7 dB    21.4 dB    38.8 dB    46.3 dB
-Dominant pole                1.16 MHz   3.65 MHz   1.30 MHz   0.43 MHz
-GB                           98.5 MHz   66.5 MHz   117.3 MHz  110.9 MHz
-Node-X pole, hand figure     288 MHz    237 MHz    339 MHz    327 MHz
-Phase margin                 72.4 deg   89.1 deg   71.8 deg   69.4 deg
-===========================  =========  =========  =========  ==========
-
-Before the rework the miss was set by node Y: its resistance was no larger
-than the shifter's, so the loop had 20 dB, and its 1.15 pF behind the
-shifter put the shifter pole near GB. After it, the node-X pole sits about
-three times GB at tt, fast and slow_cold, and the doublet lies a decade below
-GB with a ratio near 0.8, so its tail is small. The DC loop gain reaches
-40 dB only at slow_cold, and 38 dB to 39 dB at tt and fast. At tt the cascode sits at the edge of
-saturation and at slow it is in triode (section 10.3), so node Y falls to
-4 kohm there and the loop has 21 dB. GB at slow is 66 MHz, below the 100 MHz
-of the architecture's budget, and the phase margin of 90 degrees there shows
-the loop is not limited by its poles but by its gain and gm2.
-
-
-10.3 Headroom with the cascode
-------------------------------
-
-The following table gives one buffer at 1.14 V at the bottom (0.04 V) and top
-(0.44 V) of the input range, and the least VDS - VDSsat of each device over
-the DC sweep and the tracking period (headroom bench, schematic, whole run
-of section 10.8). The lower sinks are the Ib sink and the
-shifter sink, and the cascode is the device above them at node Y.
-
-=======================  ==========  ==========  ==========  ==========
-Figure (mV)              tt          slow        fast        slow_cold
-=======================  ==========  ==========  ==========  ==========
-VSG1, bottom / top       467 / 461   459 / 453   444 / 437   537 / 530
-Node X, bottom / top     507 / 901   499 / 893   484 / 877   577 / 970
-Node Y, bottom / top     266 / 260   205 / 200   276 / 270   359 / 351
-Node G, bottom           666         670         692         598
-Least margin, M1         84          103         74          85
-Least margin, M2         74          48          125         30
-Least margin, Ib sink    -4          -49         8           45
-Least margin, cascode    -21         -110        32          81
-Least margin, source     213         150         211         363
-M1 current (uA)          261         260         259         257
-=======================  ==========  ==========  ==========  ==========
-
 At 1.26 V the least margin is -29 mV at tt, -105 mV at slow, -17 mV at fast
-(the shifter sink) and 36 mV at slow_cold. The cascode and the lower sinks need about 0.30 V at
-node Y at 125 C and 0.25 V at 27 C, and node Y is held below that by M1,
-whose drain-source margin at the bottom of the range sets the static third
-harmonic (section 6.2). The three conditions at 1.14 V leave about 40 mV at
-slow for four devices over a tracking period, so the design keeps M1's margin
-and lets the cascode fall into triode at tt and slow. The headroom row misses,
+(the shifter sink) and 36 mV at slow_cold. The cascode and the lower sinks
+need about 0.30 V at node Y at 125 C and 0.25 V at 27 C, and node Y is held
+below that by M1, whose drain-source margin at the bottom of the range sets
+the static third harmonic (section 6.2). At slow the tracking margins of M1,
+M2, the Ib sink and the cascode add up to -9 mV (97, 47, -48 and -105 mV), so
+no choice of node Y and the common mode gives all four a positive margin. The
+design keeps M1's margin and lets the cascode fall into triode at tt and
+slow. The headroom row misses,
 with the attempts of section 10.5. M1's current is now within 5 % of the
 250 uA of the reference at every corner, against 10 % to 18 % over it before.
 
@@ -1428,16 +969,16 @@ schematic) and the track_hold bench's average supply current.
 ==============================  ==============  ==============
 Branch (uA)                     Before          After
 ==============================  ==============  ==============
-M1 and M2, each side            287             275
+M1 and M2, each side            287             263
 Shifter source, each side       121             130
 Replica, its copy, PS diode     61              65
 IREF                            20              20
-Clocks, switches and the rest   51              28
-Total, track_hold bench         948             923
+Clocks, switches and the rest   51              56
+Total, track_hold bench         948             925
 ==============================  ==============  ==============
 
 The totals are the track_hold bench at tt on the extracted core, before (CI
-run on commit 3bbfa5a) and after (whole run on commit da047e7). The branch
+run on commit 3bbfa5a) and after (CI run on commit c74da9c). The branch
 currents are taken with a DC input, so the last row, the rest of the measured
 total, also holds the change of the buffers' currents with the full-scale
 tone.
@@ -1494,3 +1035,78 @@ The headroom row stays in signoff/pending after these three attempts of the
 new frame (2, 3 and 5 moved the window), with its best figure at slow of
 -68 mV (attempt 2 at a common mode of 0.28 V, where slow_cold missed by
 14 mV and the SFDR at tt was 55 dB).
+
+10.6 Hold edge
+--------------
+
+The settle bench prints the state of both buffers at the hold edge against
+the long-track reference. In the whole run of section 10.8 node X is within
+0.67 mV and node Y within 9.8 mV of their long-track values at every corner
+(worst at slow), inside the architecture's hold-edge budget of 2 mV and
+10 mV, and the coupling ratio reads 0.32 at tt, 0.29 at slow, 0.36 at fast
+and 0.30 at slow_cold. M1 keeps its size, so the coupling ratio stays above
+the budget's 0.15, and the loop settles node X instead. The least node Y over
+the track phase after a step is 0.19 V at tt and 0.14 V at slow, where the
+lower sinks and the cascode sit in triode while they recover.
+
+10.7 Crossings
+--------------
+
+``make crossings`` ran the headroom, fvf_loop and settle benches once at each
+crossing, outside CI, on commit c74da9c with the core extracted. The post of
+fvf_loop stopped at four hot crossings (section 3.21), and its phase margins
+there come from running the fixed post by hand on the same raw files. The
+following table gives the results. Figures in brackets miss their row.
+
+=============  =======  =====  ====  =================  ==============  ============
+Crossing       Process  VDD    Temp  Headroom (mV)      Phase margin    Settling
+                        (V)    (C)   1.14 V / 1.26 V    (deg)           (mV)
+=============  =======  =====  ====  =================  ==============  ============
+ff_hot_low     ff       1.14   125   [-155.0 / -164.1]  118.7           [0.891]
+sf_cold_low    sf       1.14   -40   15.5 / 3.8         69.8            0.079
+sf_cold_high   sf       1.26   -40   15.5 / 3.8         70.2            0.122
+sf_hot_low     sf       1.14   125   [-131.7 / -152.0]  108.0           [1.365]
+sf_hot_high    sf       1.26   125   [-131.7 / -152.0]  109.1           [1.936]
+fs_cold_low    fs       1.14   -40   28.4 / 18.0        69.6            0.088
+fs_cold_high   fs       1.26   -40   28.4 / 18.0        69.8            0.119
+fs_hot_low     fs       1.14   125   [-111.5 / -116.8]  101.0           0.075
+fs_hot_high    fs       1.26   125   [-111.5 / -116.8]  103.4           0.364
+ss_low_rc      ss, bcs  1.14   125   [-92.9 / -124.3]   85.8            0.297
+ff_high_rc     ff, wcs  1.26   -40   [-23.1 / -28.2]    72.0            0.060
+=============  =======  =====  ====  =================  ==============  ============
+
+The loop is stable at every crossing. At 125 C the cascode and the lower sinks
+sit in triode at every process, as at slow, and where the NMOS is fast or the
+PMOS slow node Y falls further. At ff, 125 C the DC loop gain falls to 2.5 dB
+and node Y to 0.6 kohm, the shifter source nears triode (design review G4),
+and the settling misses at 0.89 mV; the sf crossings at 125 C miss at
+1.37 mV and 1.94 mV. The cold crossings meet every row. The misses stay in
+signoff/pending as crossing_headroom and crossing_settling.
+
+10.8 Whole run
+--------------
+
+The CI run on commit c74da9c (``.ci/run`` on a fresh clone, extracted core)
+gives the figures of the following table for the rows that the rework
+addresses. Settling, SFDR, the mismatch samples, the phase margin, the hold
+noise, the active current, the power-down current and both wake rows are
+met at every corner, and the headroom row misses as in section 10.3.
+
+===========================  =========  =========  =========  ==========
+Figure                       tt         slow       fast       slow_cold
+===========================  =========  =========  =========  ==========
+Settling (mV)                0.081      0.246      0.345      0.190
+SFDR (dB)                    65.36      68.77      63.97      65.87
+SNDR (dB)                    65.33      68.73      63.94      65.86
+Phase margin (deg)           72.4       89.1       71.8       69.4
+Hold noise at 125 C (uV)     221.8      211.2      235.1      211.2
+First sample after READY     0.110      0.115      0.178      0.129
+(mV)
+Headroom, 1.14 V (mV)        -15.6      -105.2     -3.4       29.6
+===========================  =========  =========  =========  ==========
+
+The five mismatch samples at tt read 62.5 dB to 65.9 dB of SFDR, the active
+current at tt is 0.925 mA, and the power-down current at fast and 125 C is
+3.05 uA. The planted faults are all caught: the bypass capacitor returned to
+VDD fails phase_margin, the halved Ib mirror fails settling, M1's well on VDD
+fails lvs, and the early READY fails the sequencer testbench.

@@ -363,8 +363,12 @@ the runs made afterwards on the design as built.
      - At ff and 125 C the shifter source may leave saturation and lower node
        Y's resistance.
      - low
-     - Checked at the crossings (design notes, section 10.7).
-     - crossing runs.
+     - Confirmed at the crossings. At ff, 125 C and 1.14 V the shifter
+       source and the sinks sit near triode, the loop gain falls to 2.5 dB
+       and the settling misses at 0.89 mV (design notes, section 10.7). Not
+       mended in this step.
+     - crossing runs; crossing_headroom and crossing_settling in
+       signoff/pending.
    * - G5
      - Decoupling capacitors on NB and NS add load that only the small
        replica current charges after wake-up.

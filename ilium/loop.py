@@ -9,6 +9,16 @@ import numpy as np
 from .spectrum import checked_spectrum
 
 
+def _paired(first, second, first_name, second_name):
+    first = np.asarray(first, dtype=complex)
+    second = np.asarray(second, dtype=complex)
+    if first.shape != second.shape:
+        raise ValueError(f"{first_name} and {second_name} must have one shape")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError(f"{first_name} or {second_name} holds NaN or inf")
+    return first, second
+
+
 def middlebrook(tv, ti):
     """Loop gain from Middlebrook's voltage and current injection at one point.
 
@@ -21,12 +31,7 @@ def middlebrook(tv, ti):
     1/(1 + T) = 1/(1 + tv) + 1/(1 + ti) gives T exactly, with T positive real
     at low frequency for negative feedback.
     """
-    tv = np.asarray(tv, dtype=complex)
-    ti = np.asarray(ti, dtype=complex)
-    if tv.shape != ti.shape:
-        raise ValueError("tv and ti must have one shape")
-    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
-        raise ValueError("tv or ti holds NaN or inf")
+    tv, ti = _paired(tv, ti, "tv", "ti")
     denominator = tv + ti + 2.0
     if np.any(denominator == 0):
         raise ValueError("tv + ti + 2 is zero, so the loop gain is unbounded")
@@ -110,31 +115,27 @@ def open_loop_impedance(closed, loop_gain):
     """Impedance of a node with the loop opened, from its closed-loop value and
     the loop gain T taken with that node left open (Blackman's formula with
     zero loop gain when the node is shorted): Z_open = Z_closed (1 + T)."""
-    closed = np.asarray(closed, dtype=complex)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if closed.shape != loop_gain.shape:
-        raise ValueError("impedance and loop gain must have one shape")
-    if not (np.all(np.isfinite(closed)) and np.all(np.isfinite(loop_gain))):
-        raise ValueError("impedance or loop gain holds NaN or inf")
+    closed, loop_gain = _paired(closed, loop_gain, "impedance", "loop gain")
     return closed * (1.0 + loop_gain)
 
 
-def doublet(freq, transfer) -> tuple[float, float]:
-    """High-frequency gain of a low-frequency-unity pole-zero doublet, and its
-    centre, where |H| lies halfway in dB between 1 and that gain (the
-    geometric mean of the pole and the zero)."""
+def doublet(freq, transfer) -> tuple[float, float, float]:
+    """Low-frequency gain of a pole-zero doublet, its high-frequency gain
+    against that, and its centre, where |H| lies halfway in dB between the
+    two (the geometric mean of the pole and the zero)."""
     freq, transfer = checked_spectrum(freq, transfer, "transfer", complex)
     magnitude = np.abs(transfer)
     low, high = magnitude[0], magnitude[-1]
-    if not abs(low - 1.0) < 0.05:
-        raise ValueError(f"|H| starts at {low:.4g}, not near 1")
-    if not 0.0 < high < 0.99:
-        raise ValueError(f"|H| ends at {high:.4g}, so there is no doublet to measure")
-    level = np.sqrt(high)
-    below = np.nonzero(magnitude < level)[0]
-    k = below[0]
+    if not low > 0:
+        raise ValueError("|H| is zero at the lowest frequency")
+    ratio = high / low
+    if not 0.0 < ratio < 0.99:
+        raise ValueError(f"|H| ends at {ratio:.4g} of its low-frequency value, "
+                         "so there is no doublet to measure")
+    level = np.sqrt(low * high)
+    k = np.nonzero(magnitude < level)[0][0]
     log_freq = np.log10(freq[k - 1:k + 1])
     log_magnitude = np.log10(magnitude[k - 1:k + 1])
     fraction = (log_magnitude[0] - np.log10(level)) / (log_magnitude[0] - log_magnitude[1])
     centre = 10.0 ** (log_freq[0] + fraction * (log_freq[1] - log_freq[0]))
-    return float(high), float(centre)
+    return float(low), float(ratio), float(centre)

@@ -186,7 +186,8 @@ def test_doublet_gives_ratio_and_centre(bypass, gate):
     transfer = (1 + s * resistance * bypass) / (1 + s * resistance * (bypass + gate))
     zero = 1 / (2 * np.pi * resistance * bypass)
     pole = 1 / (2 * np.pi * resistance * (bypass + gate))
-    ratio, centre = doublet(freq, transfer)
+    gain, ratio, centre = doublet(freq, 0.8 * transfer)
+    assert gain == pytest.approx(0.8, rel=1e-3)
     assert ratio == pytest.approx(bypass / (bypass + gate), rel=1e-3)
     assert centre == pytest.approx(np.sqrt(pole * zero), rel=0.02)
 
@@ -196,6 +197,6 @@ def test_doublet_refuses_a_flat_or_garbled_transfer():
     with pytest.raises(ValueError):
         doublet(freq, np.ones(50, dtype=complex))
     with pytest.raises(ValueError):
-        doublet(freq, np.full(50, 0.5, dtype=complex))
+        doublet(freq, np.zeros(50, dtype=complex))
     with pytest.raises(ValueError):
         doublet(freq[:10], np.ones(50, dtype=complex))

@@ -54,31 +54,45 @@ The macro has the pins in the following table.
 
 ## 3 Results
 
-The following table gives each row of the specification from the model, on the schematic and with the core drawn and extracted. The extracted column comes from `signoff run signoff/ilium_track.toml` in `make check` (CI run on commit 3bbfa5a), where every bench that holds the core simulates its extracted netlist and bias and clock_phases stay schematic. The model column comes from the model bench of the same run, whose block benches and transistor run use the schematic cells. The schematic column comes from `signoff sim signoff/ilium_track.toml BENCH --schematic` over the same corners. Benches that hold one buffer or one switch alone (headroom, fvf_loop, hold_noise) simulate the schematic in both. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C) and slow_cold (ss, 1.14 V, -40 C). The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum.
+The following table gives each row of the specification from the CI run on commit c74da9c (`signoff run signoff/ilium_track.toml` in `make check`). The benches that hold the core (track_hold, settle, feedthrough, wake, pd_current) simulate the extracted core with bias and clock_phases as schematics, and signoff labels their rows "schematic" for that reason (signoff/pending, netlist_label). The benches that hold one buffer or one switch alone (headroom, fvf_loop, hold_noise) simulate the schematic. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C) and slow_cold (ss, 1.14 V, -40 C). The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum.
 
-| Row | Limit | Model, tt | Model, worst | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Bench | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| Held SNDR, typical alone | at least 50 dB | 60.2 dB | | 62.9 dB | | 62.9 dB | | track_hold | met |
-| Held SNDR, every corner | at least 50 dB | 60.2 dB | 57.6 dB, fast | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | met |
-| SFDR at 24.21875 MHz | at least 62 dB | 61.8 dB | 58.4 dB, fast | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | pending |
-| SFDR, five mismatch samples | at least 62 dB | | | | 62.1 dB (least) | | 62.6 dB (least) | track_hold | met |
-| Settling 8 ns after the hold edge | at most 0.4 mV | 1.87 mV | 5.75 mV, slow | 1.30 mV | 6.11 mV, slow | 1.17 mV | 8.21 mV, slow | settle | pending |
-| Saturation margin, 1.14 V and 1.26 V | at least 0 mV | | | 68.2 mV at 1.14 V | 21.8 mV, slow_cold 1.14 V | | | headroom | met |
-| FVF phase margin | at least 55 deg | | | 61.2 deg | 58.4 deg, slow_cold | | | fvf_loop | met |
-| Hold-mode noise at 125 C | at most 250 uV | | 212.0 uV, slow | 225.1 uV | 234.9 uV, fast | | | hold_noise | met |
-| Wake-up time | at most 200 ns | | | 177.8 ns | 177.8 ns | 177.8 ns | 177.8 ns | wake | met |
-| First sample after READY | at most 0.4 mV | | | 0.0047 mV | 0.0326 mV, slow_cold | 0.0078 mV | 0.0855 mV, slow_cold | wake | met |
-| Power-down current | at most 4 uA | | | | not run | | 3.08 uA, fast at 125 C | pd_current | met |
-| Active current | at most 1.0 mA | | | 0.933 mA | | 0.948 mA | | track_hold | met |
-| Model against transistors | at most 3 dB | 1.09 dB | 4.10 dB, slow | | | | | model | pending |
-| Sequencer testbench, reset test | no failure, no unknown output | | | 0 failures, 0 unknown (RTL) | | | | sequencer | met |
-| Sequencer flow, slow and fast | no violation, no negative slack | | | | | 0 violations, 11.46 ns setup, 0.140 ns hold (routed) | | flow | met |
-| SFDR, stretch | at least 68 dB | 61.8 dB | 58.4 dB, fast | 62.9 dB | 55.4 dB, slow | 62.9 dB | 55.5 dB, slow | track_hold | not met (stretch) |
-| Hold-mode feedthrough, stretch | at most -66 dBc | | | -114.2 dBc | -101.1 dBc, slow | -43.5 dBc | -42.9 dBc, fast | feedthrough | not met on the extracted core (stretch) |
+| Row | Limit | tt | Worst | Netlist | Bench | Status |
+|---|---|---|---|---|---|---|
+| Held SNDR, typical alone | at least 50 dB | 65.3 dB | | extracted core | track_hold | met |
+| Held SNDR, every corner | at least 50 dB | 65.3 dB | 63.9 dB, fast | extracted core | track_hold | met |
+| SFDR at 24.21875 MHz | at least 62 dB | 65.4 dB | 64.0 dB, fast | extracted core | track_hold | met |
+| SFDR, five mismatch samples | at least 62 dB | | 62.5 dB (least) | extracted core | track_hold | met |
+| Settling 8 ns after the hold edge | at most 0.4 mV | 0.081 mV | 0.345 mV, fast | extracted core | settle | met |
+| Saturation margin, 1.14 V and 1.26 V | at least 0 mV | -15.6 mV at 1.14 V | -105.2 mV, slow 1.14 V | schematic | headroom | pending |
+| FVF phase margin | at least 55 deg | 72.4 deg | 69.4 deg, slow_cold | schematic | fvf_loop | met |
+| Hold-mode noise at 125 C | at most 250 uV | 221.8 uV | 235.1 uV, fast | schematic | hold_noise | met |
+| Wake-up time | at most 200 ns | 177.8 ns | 177.8 ns | extracted core | wake | met |
+| First sample after READY | at most 0.4 mV | 0.110 mV | 0.178 mV, fast | extracted core | wake | met |
+| Power-down current | at most 4 uA | | 3.05 uA, fast at 125 C | extracted core | pd_current | met |
+| Active current | at most 1.0 mA | 0.925 mA | | extracted core | track_hold | met |
+| Model against transistors | at most 3 dB | 0.53 dB | 18.31 dB, fast | model | model | pending |
+| Sequencer testbench, reset test | no failure, no unknown output | 0 failures, 0 unknown | | RTL | sequencer | met |
+| Sequencer flow, slow and fast | no violation, no negative slack | 0 violations, 11.46 ns setup, 0.140 ns hold | | routed | flow | met |
+| SFDR, stretch | at least 68 dB | 65.4 dB | 64.0 dB, fast | extracted core | track_hold | not met (stretch) |
+| Hold-mode feedthrough, stretch | at most -66 dBc | -43.6 dBc | -42.9 dBc, fast | extracted core | feedthrough | not met (stretch) |
 
-The model's SNDR adds the sampled kT/C and the buffers' .noise at the corner's temperature, and its noise figure at slow is its only one at 125 C. Its settling is the differential error of a full-scale step from its step tables.
+The model bench runs its own whole-macro transistor run on the schematic cells. The model still takes its step tables from the buffer before the rework's recovery was understood, and it is rebuilt from its equations in the next step. The drawn core (`signoff run signoff/track_hold_core.toml` in the same run) has zero DRC errors and an LVS match, and its own settling row is open only because bias and clock_phases are not drawn. Its area is 56,703 um2. The buffer rework, its budgets and its attempts are recorded in doc/design_notes.rst, section 10.
 
-The drawn core (`signoff run signoff/track_hold_core.toml`) has zero DRC errors and an LVS match, and its settling row misses with the extracted figures above. Its area is 49,586 um2. The attempts on the missed rows, the crossings and the static transfer are recorded in doc/design_notes.rst, section 6, and the model in its section 8. The held spectrum at tt is shown below (track_hold bench, extracted core, `make typical`).
+The open items of signoff/pending are listed in the following table with their figures from the same run.
+
+| Item | Figure and reason |
+|---|---|
+| headroom | -105.2 mV at slow, -15.6 mV at tt, -17.5 mV at fast and 1.26 V; the cascoded sink and M1's linear margin do not both fit at 1.14 V, three attempts recorded |
+| model_agreement | 0.53 dB at tt, 8.77 dB at slow, 18.31 dB at fast, 2.47 dB at slow_cold; the model is rebuilt in the next step |
+| track_hold_core settling | met in figure (0.345 mV at fast), open because bias and clock_phases around the core are schematics |
+| crossing_headroom, crossing_settling | the crossings of design notes, section 10.7 |
+| switch_leak_bottom, switch_sleep_paths | design review F7 and F8 |
+| feedthrough_extracted | -43.6 dBc at tt on the extracted core, against the -66 dBc stretch aim |
+| m1_interdigitation | M1 of each side drawn in its own row and well |
+| fallback_slow_cold | the four long benches reach their operating point at slow_cold only through ngspice's transient fallback |
+| netlist_label | tool: signoff labels benches with schematic bias and clocks "schematic" |
+
+The held spectrum at tt on the extracted core is shown below (track_hold bench, `make records`).
 
 ![Held spectrum at tt](doc/img/spectrum_tt.png)
 
