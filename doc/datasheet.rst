@@ -205,6 +205,8 @@ The saturation margin misses because the Ib sink's cascode cannot stay
 saturated at 1.14 V while M1 keeps the drain-source margin that the SFDR
 needs. The cascode runs in triode at tt and slow, where the loop gain falls
 to 38 dB and 21 dB. The drawn core's own settling row is open only because
-bias and clock_phases are not drawn. The crossings, the switch's leakage and
+bias and clock_phases are not drawn. A full-scale step 3 ns into the track
+phase instead of 0.5 ns settles to 0.55 mV at tt (schematic hand run, design
+notes, section 10.9). The crossings, the switch's leakage and
 sleep paths, the slow_cold operating point of the long benches and the
 interdigitated M1 devices are listed in signoff/pending.

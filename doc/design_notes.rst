@@ -1110,3 +1110,23 @@ current at tt is 0.925 mA, and the power-down current at fast and 125 C is
 3.05 uA. The planted faults are all caught: the bypass capacitor returned to
 VDD fails phase_margin, the halved Ib mirror fails settling, M1's well on VDD
 fails lvs, and the early READY fails the sequencer testbench.
+
+10.9 Beyond the benches' own cases
+----------------------------------
+
+The following cases were run once by hand at tt on copies of the project's
+decks (schematic, commit b6f631c), outside CI. The track_hold bench with
+the clock high for 45 % and for 55 % of the period gives 64.1 dB and 64.2 dB
+of SFDR, against 64.2 dB at 50 %. A tone at bin 7 (5.47 MHz) gives 63.5 dB,
+and the bin-31 tone at -6 dBFS 79.2 dB.
+
+The settle bench with the step 3 ns into the track phase, instead of 0.5 ns,
+reads 0.55 mV at tt, 0.30 mV at slow, 0.03 mV at fast and 0.44 mV at
+slow_cold, so the settling row misses at tt and slow_cold for a step that
+late. Node X is within 0.53 mV of its long-track value at the hold edge and
+the held value is within 0.06 mV of its own 60 ns value, so the buffer has
+settled. The error lies against the long-track reference: for the first 3 ns
+of the track phase the switch still sees the old input, and the boosted gate
+keeps the charge it shared then, which the cross-coupled capacitors of
+section 3.16 do not cancel. The case is listed in signoff/pending as
+settling_step_position.

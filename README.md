@@ -89,6 +89,7 @@ The open items of signoff/pending are listed in the following table with their f
 | switch_leak_bottom, switch_sleep_paths | design review F7 and F8 |
 | feedthrough_extracted | -43.6 dBc at tt on the extracted core, against the -66 dBc stretch aim |
 | m1_interdigitation | M1 of each side drawn in its own row and well |
+| settling_step_position | a step 3 ns into the track phase reads 0.55 mV at tt and 0.44 mV at slow_cold (schematic hand run, design notes, section 10.9) |
 | fallback_slow_cold | the four long benches reach their operating point at slow_cold only through ngspice's transient fallback |
 | netlist_label | tool: signoff labels benches with schematic bias and clocks "schematic" |
 
