@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import csv
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,13 +12,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "records"
 CONFIG = FOLDER / "records.toml"
-BENCHES = ("headroom", "fvf_loop", "settle")
+BENCHES = ("headroom", "fvf_loop", "settle", "track_hold")
 STATIC_CORNERS = ("tt", "slow_cold")
-WORKERS = 4
+WORKERS = os.cpu_count() or 4
 
 # name: process, supply, temperature, passives
 CROSSINGS = {
     "ff_hot_low":    ("ff", 1.14, 125, None),
+    "tt_hot_low":    ("tt", 1.14, 125, None),
+    "tt_hot_high":   ("tt", 1.26, 125, None),
     "sf_cold_low":   ("sf", 1.14, -40, None),
     "sf_cold_high":  ("sf", 1.26, -40, None),
     "sf_hot_low":    ("sf", 1.14, 125, None),
@@ -49,7 +52,17 @@ def run(case):
     corner, bench = case
     out = FOLDER / f"{corner}.{bench}"
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
-               "--out", str(out.relative_to(ROOT)), "-j", "1"]
+               "--samples", "0", "--out", str(out.relative_to(ROOT)), "-j", "1"]
+
+    # The hot rows carry their own temperature and supply, which the
+    # crossing's replace, so each bench runs at the crossing alone. The
+    # headroom row keeps its two supplies.
+    if corner in CROSSINGS:
+        _, vdd, temp, _ = CROSSINGS[corner]
+        command += ["--at", f"temp={temp}"]
+        if bench != "headroom":
+            command += ["--at", f"vdd={vdd}"]
+
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (FOLDER / f"{corner}.{bench}.log").write_text(done.stdout + done.stderr)
     table = out / "spec" / "values.csv"
