@@ -9,7 +9,7 @@ fvf_loop: FVF loop gain broken at the gate of M2, track and hold
 * point holds no charge on the boost capacitor.
 
 .param vdd=1.2
-.param vin=0.24
+.param vin=0.30
 
 * ------------------------------------------------------------------------------
 * Supply, bias and static clocks
@@ -21,7 +21,7 @@ vtr   tr   0    0
 vtrb  trb  0    {vdd}
 vho   ho   0    {vdd}
 vhob  hob  0    0
-xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ps   bias
 
 * ------------------------------------------------------------------------------
 * Input, switch, hold capacitor and buffer
@@ -36,7 +36,7 @@ xch3  hold 0    cap_cmim w=12.86u l=12.86u
 xch4  hold 0    cap_cmim w=12.86u l=12.86u
 xch5  hold 0    cap_cmim w=12.86u l=12.86u
 xch6  hold 0    cap_cmim w=12.86u l=12.86u
-xbuf  vdd  0    hold out  g    g2   nb   nc   ns   ps   pdb  fvf_buffer
+xbuf  vdd  0    hold out  g    g2   nb   nc   ps   pdb  fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
@@ -46,9 +46,9 @@ vinj  g2   g    dc 0 ac 0
 iinj  0    g    dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Node Y probe
+* Node Z probe
 * ------------------------------------------------------------------------------
-iy    0    xbuf.y dc 0 ac 0
+iz    0    xbuf.z dc 0 ac 0
 
 .control
 set appendwrite
@@ -69,7 +69,7 @@ foreach mode 0 1
     alter vho dc = 0
     alter vhob dc = $&supply
   end
-  foreach level 0.04 0.24 0.44
+  foreach level 0.10 0.30 0.50
     alter vin dc = $level
     alter @iinj[acmag] = 0
     alter @vinj[acmag] = 1
@@ -82,18 +82,18 @@ foreach mode 0 1
   end
 end
 
-* node Y's impedance with the loop closed and the shifter's transfer, hold at
+* node Z's impedance with the loop closed and the shifter's transfer, hold at
 * the middle of the range
 let supply = @vdd[dc]
 alter vtr dc = 0
 alter vtrb dc = $&supply
 alter vho dc = $&supply
 alter vhob dc = 0
-alter vin dc = 0.24
+alter vin dc = 0.30
 alter @iinj[acmag] = 0
-alter @iy[acmag] = 1
+alter @iz[acmag] = 1
 ac dec 40 1e3 1e10
-write fvf_loop.raw v(xbuf.y) v(g)
+write fvf_loop.raw v(xbuf.z) v(g)
 .endc
 
 .end

@@ -7,7 +7,7 @@ headroom: saturation margins over the full-scale input, DC and tracking
 * sleep switch is left out because it works in triode by design.
 
 .param vdd=1.2
-.param vcm=0.24 vamp=0.2 fin=24.21875e6
+.param vcm=0.30 vamp=0.2 fin=24.21875e6
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -15,14 +15,14 @@ headroom: saturation margins over the full-scale input, DC and tracking
 vdd   vdd  0    {vdd}
 bref  vdd  iref i=20u*tanh(max(v(vdd,iref),0)/0.05)
 ven   en   0    {vdd}
-xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ps   bias
 
 * ------------------------------------------------------------------------------
 * DC sweep of one buffer
 * ------------------------------------------------------------------------------
 vin   ins  0    {vcm}
 rin   ins  in   100
-xbuf  vdd  0    in   out  g    g    nb   nc   ns   ps   pdb  fvf_buffer
+xbuf  vdd  0    in   out  g    g    nb   nc   ps   pdb  fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
@@ -41,7 +41,7 @@ xch3  thold 0   cap_cmim w=12.86u l=12.86u
 xch4  thold 0   cap_cmim w=12.86u l=12.86u
 xch5  thold 0   cap_cmim w=12.86u l=12.86u
 xch6  thold 0   cap_cmim w=12.86u l=12.86u
-xtbuf vdd  0    thold tout tg  tg   nb   nc   ns   ps   pdb  fvf_buffer
+xtbuf vdd  0    thold tout tg  tg   nb   nc   ps   pdb  fvf_buffer
 xtload tout 0   cap_cmim w=25.8u l=25.8u
 
 .control
@@ -49,14 +49,14 @@ shell rm -f headroom.raw
 set appendwrite
 
 * M1 and M2 at node X, the sinks at node Y, the shifter source at node G
-set devices = ( xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xmbc.nsg13_lv_nmos xmb.nsg13_lv_nmos xms.nsg13_lv_nmos xmps.nsg13_lv_pmos )
+set devices = ( xm1.nsg13_lv_pmos xm2.nsg13_lv_pmos xmbc.nsg13_lv_nmos xmb.nsg13_lv_nmos xmps.nsg13_lv_pmos )
 
 save none
 save v(out) v(xbuf.y) v(g) @n.xbuf.xm1.nsg13_lv_pmos[ids]
 foreach device $devices
   save @n.xbuf.{$device}[vsat] @n.xbuf.{$device}[vds] @n.xbuf.{$device}[vdss]
 end
-dc vin 0.04 0.44 0.01
+dc vin 0.10 0.50 0.01
 write headroom.raw all
 
 save none

@@ -7,7 +7,7 @@ hold_noise: both sides in hold, buffer noise plus sampled kT/C
 * record at 50 MS/s, so that every bin the ADC can resolve is counted.
 
 .param vdd=1.2
-.param vcm=0.24
+.param vcm=0.30
 
 * ------------------------------------------------------------------------------
 * Supply, bias and static clocks (hold)
@@ -19,7 +19,7 @@ vtr   tr   0    0
 vtrb  trb  0    {vdd}
 vho   ho   0    {vdd}
 vhob  hob  0    0
-xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ps   bias
 
 * ------------------------------------------------------------------------------
 * Both sides
@@ -46,8 +46,8 @@ xchn3 holdn 0   cap_cmim w=12.86u l=12.86u
 xchn4 holdn 0   cap_cmim w=12.86u l=12.86u
 xchn5 holdn 0   cap_cmim w=12.86u l=12.86u
 xchn6 holdn 0   cap_cmim w=12.86u l=12.86u
-xbufp vdd  0    holdp outp gp  gp   nb   nc   ns   ps   pdb  fvf_buffer
-xbufn vdd  0    holdn outn gn  gn   nb   nc   ns   ps   pdb  fvf_buffer
+xbufp vdd  0    holdp outp gp  gp   nb   nc   ps   pdb  fvf_buffer
+xbufn vdd  0    holdn outn gn  gn   nb   nc   ps   pdb  fvf_buffer
 xlp   outp 0    cap_cmim w=25.8u l=25.8u
 xln   outn 0    cap_cmim w=25.8u l=25.8u
 icap  0    holdp dc 0 ac 0

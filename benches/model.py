@@ -22,12 +22,12 @@ from ilium.spectrum import falling_edges, held_samples, hold_edges, tone_metrics
 DECKS = ROOT / "benches" / "model"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-VCM = 0.24
+VCM = 0.30
 
 # Staircase of the steps deck. Each change falls after the sampling instant
 # and before the next track phase, so the open switch's feedthrough of the
 # step never reaches a held value.
-STEP_LEVELS = np.round(np.linspace(0.04, 0.44, 9), 4)
+STEP_LEVELS = np.round(np.linspace(0.10, 0.50, 9), 4)
 STEP_START = 39.3e-9
 STEP_PERIOD = 20e-9
 STEP_EDGE = 100e-12
@@ -38,7 +38,7 @@ SMALL_STEP_AT = 20e-9
 # Switch deck timing, as typed in benches/model/switch.sp
 LEVEL_START = 40e-9
 LEVEL_SPAN = 100e-9
-SWITCH_LEVELS = np.round(np.linspace(0.04, 0.44, 9), 4)
+SWITCH_LEVELS = np.round(np.linspace(0.10, 0.50, 9), 4)
 TRACK_CURRENT = 50e-6
 KICK = (96.55e-9, 97.05e-9)
 RAMP_CENTRES = (30.55e-9, 70.55e-9)

@@ -12,7 +12,7 @@ pd_current: whole macro in sleep, sequencer as kit standard cells
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2
-.param vcm=0.24
+.param vcm=0.30
 
 * ------------------------------------------------------------------------------
 * Supplies, references and control

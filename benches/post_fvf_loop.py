@@ -52,19 +52,19 @@ def main():
     print(f"dc_gain_db = {gains[index]:.2f}")
     print(f"pole_khz = {poles[index] / 1e3:.1f}")
 
-    # Node Y, 1 A into it with the loop closed, hold at the middle level. The
+    # Node Z, 1 A into it with the loop closed, hold at the middle level. The
     # loop gain of the same case opens it again.
     probe = records[-1]
     hold_middle = loop_gains[CASES.index(("hold", "middle"))]
     if len(probe.scale) != len(hold_middle) or not np.allclose(probe.scale, records[2].scale):
-        raise RawFileError("the node Y run and the hold, middle loop run have different sweeps")
-    opened = open_loop_impedance(probe["v(xbuf.y)"], hold_middle)
+        raise RawFileError("the node Z run and the hold, middle loop run have different sweeps")
+    opened = open_loop_impedance(probe["v(xbuf.z)"], hold_middle)
     resistance, capacitance = node_impedance(probe.scale, opened, CAPACITANCE_AT)
-    print(f"y_resistance_kohm = {resistance / 1e3:.4f}")
-    print(f"y_capacitance_30mhz_pf = {capacitance * 1e12:.3f}")
+    print(f"z_resistance_kohm = {resistance / 1e3:.4f}")
+    print(f"z_capacitance_30mhz_pf = {capacitance * 1e12:.3f}")
 
-    # Shifter from node Y to node G, a doublet through the bypass capacitor
-    gain, ratio, centre = doublet(probe.scale, probe["v(g)"] / probe["v(xbuf.y)"])
+    # Shifter from node Z to node G, a doublet through the bypass capacitor
+    gain, ratio, centre = doublet(probe.scale, probe["v(g)"] / probe["v(xbuf.z)"])
     print(f"shifter_dc_gain = {gain:.4f}")
     print(f"shifter_hf_ratio = {ratio:.4f}")
     print(f"shifter_doublet_mhz = {centre / 1e6:.2f}")

@@ -16,10 +16,11 @@ from ilium.spectrum import falling_edges, held_samples
 
 DELAY = 8e-9
 FINAL = 60e-9
+DRIFT_FROM = 30e-9
 STEPS = {"up": (201e-9, 362.5e-9), "down": (373e-9, 534.5e-9)}
 KICK = (152e-9, 152.5e-9)
 SIDES = ("p", "n")
-SINKS = ("mbc", "mb", "ms")
+SINKS = ("mbc", "mb")
 
 
 def node_y(plot, side):
@@ -62,9 +63,10 @@ def main():
         edge = edges[edges > step][0]
         reference_edge = edges[edges > reference_after][0]
         reference = held_samples(time, output, [reference_edge], DELAY)[0]
-        result = settle_error(time, output, edge, DELAY, FINAL, reference=reference)
+        result = settle_error(time, output, edge, DELAY, FINAL, reference=reference, drift_from=DRIFT_FROM)
         print(f"settle_{name}_final_mv = {1e3 * abs(result['value'] - result['final_value']):.4f}")
         print(f"settle_{name}_reference_mv = {1e3 * abs(result['value'] - reference):.4f}")
+        print(f"settle_{name}_droop_uv_per_ns = {1e-3 * result['drift']:.3f}")
 
         # nodes X and Y at the hold edge against the long-track case
         for side in SIDES:

@@ -13,7 +13,7 @@ settle: whole macro, full-scale differential steps with a stretched hold
 .include ../logic/wake_sequencer_cosim.spice
 
 .param vdd=1.2
-.param vlo=0.04 vhi=0.44
+.param vlo=0.10 vhi=0.50
 
 * ------------------------------------------------------------------------------
 * Supply, reference and control
@@ -68,7 +68,7 @@ xln   outn 0    cap_cmim w=25.8u l=25.8u
 * value is a parameter, so only nets that the schematic and the extracted core
 * share are set.
 .nodeset v(xdut.xbias.pdi)={vdd}       v(xdut.pdb)=0               v(xdut.nb)=0              v(xdut.nc)=0
-.nodeset v(xdut.ns)=0                  v(xdut.ps)={vdd}
+.nodeset v(xdut.ps)={vdd}
 .nodeset v(xdut.xclk.track_n)={vdd}    v(xdut.xclk.clock_n)={vdd}  v(xdut.xclk.hold_n)=0     v(xdut.xclk.track_b_in)=0
 .nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
 .nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0
@@ -89,7 +89,7 @@ save v(outp) v(outn) v(clk) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.hp) v
 * netlist lacks before the write, which would fail on an empty one.
 save v(xdut.xcore.xbufp.y) v(xdut.xcore.xbufn.y) v(xdut.xcore.xbufp_y) v(xdut.xcore.xbufn_y)
 foreach side p n
-  foreach device xmbc xmb xms
+  foreach device xmbc xmb
     save @n.xdut.xcore.xbuf{$side}.{$device}.nsg13_lv_nmos[vsat]
   end
 end

@@ -11,7 +11,7 @@ static_transfer: whole macro, held DC levels across the full scale
 .include ../logic/wake_sequencer_cosim.spice
 
 .param vdd=1.2
-.param vcm=0.24
+.param vcm=0.30
 
 * ------------------------------------------------------------------------------
 * Supply, reference and control

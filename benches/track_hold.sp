@@ -8,7 +8,7 @@ track_hold: whole macro, full-scale 24.21875 MHz at 50 MS/s
 .include ../logic/wake_sequencer_cosim.spice
 
 .param vdd=1.2
-.param fclk=50e6 fin=24.21875e6 vcm=0.24 vamp=0.2
+.param fclk=50e6 fin=24.21875e6 vcm=0.30 vamp=0.2
 
 * ------------------------------------------------------------------------------
 * Supply, reference and control
@@ -51,7 +51,7 @@ xln   outn 0    cap_cmim w=25.8u l=25.8u
 * value is a parameter, so only nets that the schematic and the extracted core
 * share are set.
 .nodeset v(xdut.xbias.pdi)={vdd}       v(xdut.pdb)=0               v(xdut.nb)=0              v(xdut.nc)=0
-.nodeset v(xdut.ns)=0                  v(xdut.ps)={vdd}
+.nodeset v(xdut.ps)={vdd}
 .nodeset v(xdut.xclk.track_n)={vdd}    v(xdut.xclk.clock_n)={vdd}  v(xdut.xclk.hold_n)=0     v(xdut.xclk.track_b_in)=0
 .nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
 .nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0

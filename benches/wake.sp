@@ -12,7 +12,7 @@ wake: PD falling just before and just after a rising CLK edge
 .include ../logic/wake_sequencer_cosim.spice
 
 .param vdd=1.2
-.param vhi=0.44 vlo=0.04
+.param vhi=0.50 vlo=0.10
 
 * ------------------------------------------------------------------------------
 * Supply, references and control
@@ -55,7 +55,7 @@ xln   outn 0    cap_cmim w=25.8u l=25.8u
 * value is a parameter, so only nets that the schematic and the extracted core
 * share are set.
 .nodeset v(xdut.xbias.pdi)={vdd}       v(xdut.pdb)=0               v(xdut.nb)=0              v(xdut.nc)=0
-.nodeset v(xdut.ns)=0                  v(xdut.ps)={vdd}
+.nodeset v(xdut.ps)={vdd}
 .nodeset v(xdut.xclk.track_n)={vdd}    v(xdut.xclk.clock_n)={vdd}  v(xdut.xclk.hold_n)=0     v(xdut.xclk.track_b_in)=0
 .nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
 .nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0

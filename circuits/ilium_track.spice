@@ -6,9 +6,9 @@
 
 .subckt ilium_track VDD VSS INP INN OUTP OUTN CLK PD IREF COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 READY
 
-xbias VDD  VSS  IREF BIAS_EN PDB NB   NC   NS   PS   bias
+xbias VDD  VSS  IREF BIAS_EN PDB NB   NC   PS   bias
 xclk  VDD  VSS  CLK  PDB  TRACK TRACK_B HOLD HOLD_B clock_phases
-xcore VDD  VSS  INP  INN  OUTP OUTN TRACK TRACK_B HOLD HOLD_B NB NC NS PS PDB track_hold_core
+xcore VDD  VSS  INP  INN  OUTP OUTN TRACK TRACK_B HOLD HOLD_B NB NC PS PDB track_hold_core
 xseq  VDD  VSS  CLK  PD   COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 READY BIAS_EN wake_sequencer
 
 .ends ilium_track

@@ -2,7 +2,7 @@
 * track_hold_core.spice   both switches, hold capacitors and buffers
 * ==============================================================================
 
-.subckt track_hold_core VDD VSS INP INN OUTP OUTN TRACK TRACK_B HOLD HOLD_B NB NC NS PS PDB
+.subckt track_hold_core VDD VSS INP INN OUTP OUTN TRACK TRACK_B HOLD HOLD_B NB NC PS PDB
 
 * ------------------------------------------------------------------------------
 * Positive side
@@ -14,7 +14,7 @@ xchp3  HP   VSS  cap_cmim w=12.86u l=12.86u
 xchp4  HP   VSS  cap_cmim w=12.86u l=12.86u
 xchp5  HP   VSS  cap_cmim w=12.86u l=12.86u
 xchp6  HP   VSS  cap_cmim w=12.86u l=12.86u
-xbufp VDD  VSS  HP   OUTP GP   GP   NB   NC   NS   PS   PDB  fvf_buffer
+xbufp VDD  VSS  HP   OUTP GP   GP   NB   NC   PS   PDB  fvf_buffer
 
 * ------------------------------------------------------------------------------
 * Negative side
@@ -26,7 +26,7 @@ xchn3  HN   VSS  cap_cmim w=12.86u l=12.86u
 xchn4  HN   VSS  cap_cmim w=12.86u l=12.86u
 xchn5  HN   VSS  cap_cmim w=12.86u l=12.86u
 xchn6  HN   VSS  cap_cmim w=12.86u l=12.86u
-xbufn VDD  VSS  HN   OUTN GN   GN   NB   NC   NS   PS   PDB  fvf_buffer
+xbufn VDD  VSS  HN   OUTN GN   GN   NB   NC   PS   PDB  fvf_buffer
 
 * ------------------------------------------------------------------------------
 * Cross-coupled gate capacitors
@@ -36,7 +36,7 @@ xbufn VDD  VSS  HN   OUTN GN   GN   NB   NC   NS   PS   PDB  fvf_buffer
 * start, so the next pedestal remembers the last sample. A capacitor from each
 * gate to the other side's hold node takes the opposite charge and cancels
 * most of that memory in the differential output.
-xcxp  SGP  HN   cap_cmim w=2.6u l=2.6u                          $ 10 fF, a larger one costs SFDR at fast
-xcxn  SGN  HP   cap_cmim w=2.6u l=2.6u
+xcxp  SGP  HN   cap_cmim w=3.6u l=3.6u                          $ 20 fF, sized on the extracted core, where the gate wiring adds to the overlap
+xcxn  SGN  HP   cap_cmim w=3.6u l=3.6u
 
 .ends track_hold_core

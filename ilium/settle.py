@@ -10,11 +10,24 @@ from scipy.optimize import curve_fit
 from .spectrum import held_samples, checked_waveform
 
 
-def settle_error(time, signal, edge, delay, final_delay, reference=None) -> dict:
+def settle_error(time, signal, edge, delay, final_delay, reference=None, drift_from=None) -> dict:
     if not final_delay > delay:
         raise ValueError(f"final delay {final_delay:.6g} s must exceed the delay {delay:.6g} s")
 
     value, final_value = held_samples(time, signal, [edge + delay, edge + final_delay], 0.0)
+
+    # The held node droops through the open switch when hot, so the final
+    # value is taken from a line fitted late in the hold and carried back to
+    # the sampling instant. The droop then stays out of the settling error.
+    drift = 0.0
+    if drift_from is not None:
+        if not delay < drift_from < final_delay:
+            raise ValueError(f"drift window start {drift_from:.6g} s must lie between the delay "
+                             f"and the final delay")
+        time, signal = checked_waveform(time, signal, "signal")
+        window = _window(time, edge + drift_from, edge + final_delay)
+        drift, offset = np.polyfit(time[window] - edge, signal[window], 1)
+        final_value = drift * delay + offset
 
     final_error = abs(value - final_value)
     reference_error = None
@@ -26,6 +39,7 @@ def settle_error(time, signal, edge, delay, final_delay, reference=None) -> dict
     return {
         "value":           float(value),
         "final_value":     float(final_value),
+        "drift":           float(drift),
         "final_error":     float(final_error),
         "reference_error": None if reference_error is None else float(reference_error),
         "error":           float(max(final_error, reference_error or 0.0)),

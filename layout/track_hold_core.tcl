@@ -16,8 +16,8 @@ units microns
 # W is the total width, as in circuits/. Column s lies left of the routing
 # channel and column b right of it, each filled from the bottom in table
 # order. A dummy net puts one shorted dummy finger at each end of the row.
-# mb is drawn as two rows of half its width, so that no row is wider than
-# cb and the column stays narrow.
+# mb is drawn as three rows of 200 um, 200 um and 160 um, so that no row is
+# wider than cb and the column stays narrow.
 
 set mos {
     sample          n  40   0.13  10  s  H            gate     IN           VSS  -
@@ -34,33 +34,34 @@ set mos {
     refill_up       p  2    0.13  1   s  refill       pass     top          top  -
     pass            p  8    0.13  4   s  pass_drain   pass     top          top  -
     pass_cascode    p  8    0.13  4   s  gate         bottom   pass_drain   top  -
-    m1              p  240  0.5   24  b  OUT          H        Y            OUT  OUT
+    m1              p  240  0.3   24  b  OUT          H        Y            OUT  OUT
     m2              p  200  0.5   20  b  OUT          GP       VDD          VDD  VDD
-    mbc             n  200  0.5   20  b  Y            NC       YC           VSS  -
-    mb1             n  200  1     25  b  YC           NB       VSS          VSS  -
-    mb2             n  200  1     25  b  YC           NB       VSS          VSS  -
-    ms              n  104  1     8   b  YC           NS       VSS          VSS  -
-    msy             n  20   0.13  2   b  YR           PDB      Y            VSS  -
+    mbc             n  40   0.5   5   b  Z            NC       Y            VSS  -
+    mb1             n  200  1     25  b  Y            NB       VSS          VSS  -
+    mb2             n  200  1     25  b  Y            NB       VSS          VSS  -
+    mb3             n  160  1     20  b  Y            NB       VSS          VSS  -
+    msy             n  20   0.13  2   b  ZR           PDB      Z            VSS  -
     mps             p  64   2     8   b  GP           PS       VDD          VDD  -
     mpd             p  2    0.13  1   b  GP           PDB      VDD          VDD  -
 }
 
 # ------------------------------------------------------------------------------
-# Capacitors and resistor, one side
+# Capacitors and resistors, one side
 # ------------------------------------------------------------------------------
 # cc stands in column s to even out the heights of the columns. Its Metal5
-# straps cross the channel, clear of those of cb, which land on Y and GP.
-# The resistor's first net is at its upper end, and its guard ring is its
-# third terminal.
+# straps cross the channel to ZC and Z, clear of those of cb, which land on
+# Z and GP, as long as ZC stays left of Z among the spines. A resistor's first
+# net is at its upper end, and its guard ring is its third terminal.
 
 set caps {
     boost       40     s  top     bottom
     bottom_cap  12.86  s  bottom  VSS
-    cc          40.8   s  Y       VSS
-    cb          44.7   b  GP      Y
+    cc          30     s  Z       ZC
+    cb          44.7   b  GP      Z
 }
 set res {
-    shifter  2  27  b  GP  YR  VSS
+    shifter  2  12  b  GP  ZR   VSS
+    rcc      2  3   b  ZC  VSS  VSS
 }
 
 # ------------------------------------------------------------------------------
@@ -88,9 +89,9 @@ set rows {
 set spines {
     IN gate top bottom refill refill_tail pass pass_drain discharge
     TRACK TRACK_B HOLD H_s VSS_s VDD_s VDD_b VSS_b H_b
-    OUT Y YC GP YR NB NC NS PS PDB
+    OUT Y ZC Z GP ZR NB NC PS PDB
 }
-set globals {VSS VDD TRACK TRACK_B HOLD HOLD_B NB NC NS PS PDB}
+set globals {VSS VDD TRACK TRACK_B HOLD HOLD_B NB NC PS PDB}
 set pitch    0.8
 set gap      2.0
 set axis_gap 2.0
@@ -581,14 +582,14 @@ foreach sign {-1 1} {
 # Each side's capacitor sits below the bottom-row unit of the other side's
 # hold node that lies nearest to it, so the two stay mirror images. The gate
 # comes in on Metal5 to a TopMetal1 tab off the top plate, and the unit's top
-# plate comes down on a TopMetal1 tab onto the bottom plate. The 4 um between
+# plate comes down on a TopMetal1 tab onto the bottom plate. The 4.6 um between
 # the capacitor and the hold tab keep the two TopMetal1 nets 1.64 um apart.
 
-generate cross cap_cmim {w 2.6 l 2.6}
+generate cross cap_cmim {w 3.6 l 3.6}
 lassign [dict get $bbox cross] x1 y1 x2 y2
 set bottom_half [expr {($x2 - $x1) / 2.0}]
 set top_half    [expr {$bottom_half - 0.8}]
-set tab_y       [expr {$cross_y + 4.0}]
+set tab_y       [expr {$cross_y + 4.6}]
 
 foreach sign {-1 1} net {HN HP} {
     set cols {}

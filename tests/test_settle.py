@@ -49,6 +49,28 @@ def test_reference_takes_over_when_larger():
     assert near["error"] == near["final_error"] > near["reference_error"]
 
 
+@pytest.mark.parametrize("droop", [4e4, -4e4])
+@pytest.mark.parametrize("step", [STEP, -STEP])
+def test_droop_is_fitted_out(droop, step):
+    time, signal = rc_step(1e-9, step)
+    signal = signal + droop * np.clip(time - EDGE, 0.0, None)
+    result = settle_error(time, signal, EDGE, 8e-9, 50e-9, drift_from=30e-9)
+    assert result["drift"] == pytest.approx(droop, rel=1e-3)
+    assert result["final_error"] == pytest.approx(STEP * np.exp(-8.0), rel=0.02)
+
+    plain = settle_error(time, signal, EDGE, 8e-9, 50e-9)
+    assert plain["final_error"] == pytest.approx(abs(42e-9 * droop + step * np.exp(-8.0)), rel=0.01)
+
+
+def test_drift_window_must_lie_in_the_hold():
+    time, signal = rc_step(1e-9)
+    for start in (8e-9, 5e-9, 50e-9, 55e-9):
+        with pytest.raises(ValueError, match="drift window"):
+            settle_error(time, signal, EDGE, 8e-9, 50e-9, drift_from=start)
+    with pytest.raises(ValueError, match="fewer than 8 points"):
+        settle_error(time[::1000], signal[::1000], EDGE, 8e-9, 50e-9, drift_from=40e-9)
+
+
 def test_bad_window_fails():
     time, signal = rc_step(1e-9)
     with pytest.raises(ValueError):

@@ -8,7 +8,7 @@ model buffer: one buffer with its load, static transfer, output resistance and s
 * the bottom of the input.
 
 .param vdd=1.2
-.param vcm=0.24
+.param vcm=0.30
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -16,7 +16,7 @@ model buffer: one buffer with its load, static transfer, output resistance and s
 vdd   vdd  0    {vdd}
 bref  vdd  iref i=20u*tanh(max(v(vdd,iref),0)/0.05)
 ven   en   0    {vdd}
-xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ps   bias
 
 * ------------------------------------------------------------------------------
 * Buffer on the hold units, 1 pF SAR DAC load
@@ -29,7 +29,7 @@ xch3  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch4  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch5  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch6  hold_node 0 cap_cmim w=12.86u l=12.86u
-xbuf  vdd  0    hold_node out g g nb nc ns ps pdb fvf_buffer
+xbuf  vdd  0    hold_node out g g nb nc ps pdb fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 iload 0    out  dc 0
 

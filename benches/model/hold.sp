@@ -8,7 +8,7 @@ model hold: both sides in hold, hold capacitances and buffer noise
 * 12.2 kHz, the bin spacing of a 4096-point record at 50 MS/s.
 
 .param vdd=1.2
-.param vcm=0.24
+.param vcm=0.30
 
 * ------------------------------------------------------------------------------
 * Supply, bias and static clocks (hold)
@@ -20,7 +20,7 @@ vtr   tr   0    0
 vtrb  trb  0    {vdd}
 vho   ho   0    {vdd}
 vhob  hob  0    0
-xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ps   bias
 
 * ------------------------------------------------------------------------------
 * Side under test and the other side
@@ -35,7 +35,7 @@ xch3  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch4  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch5  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch6  hold_node 0 cap_cmim w=12.86u l=12.86u
-xbuf  vdd  0    hold_node out g g nb nc ns ps pdb fvf_buffer
+xbuf  vdd  0    hold_node out g g nb nc ps pdb fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 icap  0    hold_node dc 0 ac 0
 vino  inso 0    {vcm}
@@ -50,7 +50,7 @@ xco3  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco4  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco5  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco6  hold_other 0 cap_cmim w=12.86u l=12.86u
-xbufo vdd  0    hold_other out_other go go nb nc ns ps pdb fvf_buffer
+xbufo vdd  0    hold_other out_other go go nb nc ps pdb fvf_buffer
 xloado out_other 0 cap_cmim w=25.8u l=25.8u
 
 .control

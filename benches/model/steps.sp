@@ -4,7 +4,7 @@ model steps: one side through its switch, held error after every step of the inp
 * ==============================================================================
 * The input sources vstep and vmirror come from staircase.inc, which the
 * model bench writes beside this deck: every ordered pair of nine levels from
-* 0.04 V to 0.44 V once, one level per clock period, each change placed at
+* 0.10 V to 0.50 V once, one level per clock period, each change placed at
 * the end of a hold phase so that the hold node takes the whole step as the
 * next track phase starts.
 * After the hold edge the hold node floats, as in the core, so the share of
@@ -15,7 +15,7 @@ model steps: one side through its switch, held error after every step of the inp
 .include staircase.inc
 
 .param vdd=1.2
-.param vcm=0.24
+.param vcm=0.30
 
 * ------------------------------------------------------------------------------
 * Supply, bias and clock
@@ -23,7 +23,7 @@ model steps: one side through its switch, held error after every step of the inp
 vdd   vdd  0    {vdd}
 bref  vdd  iref i=20u*tanh(max(v(vdd,iref),0)/0.05)
 ven   en   0    {vdd}
-xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ps   bias
 vclk  clks 0    pulse(0 {vdd} 0.5n 100p 100p 9.9n 20n)
 rclk  clks clk  50
 xclk  vdd  0    clk  en   track track_b hold hold_b clock_phases
@@ -39,7 +39,7 @@ xch3  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch4  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch5  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch6  hold_node 0 cap_cmim w=12.86u l=12.86u
-xbuf  vdd  0    hold_node out g g nb nc ns ps pdb fvf_buffer
+xbuf  vdd  0    hold_node out g g nb nc ps pdb fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
@@ -55,7 +55,7 @@ xco3  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco4  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco5  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco6  hold_other 0 cap_cmim w=12.86u l=12.86u
-xbufo vdd  0    hold_other out_other go go nb nc ns ps pdb fvf_buffer
+xbufo vdd  0    hold_other out_other go go nb nc ps pdb fvf_buffer
 xloado out_other 0 cap_cmim w=25.8u l=25.8u
 
 .control

@@ -14,7 +14,7 @@ model switch: one side on nine input levels, switch resistance, pedestal, sampli
 * lines against each other as in the core.
 
 .param vdd=1.2
-.param vcm=0.24
+.param vcm=0.30
 .param start=40n level=100n
 
 * ------------------------------------------------------------------------------
@@ -23,13 +23,13 @@ model switch: one side on nine input levels, switch resistance, pedestal, sampli
 vdd   vdd  0    {vdd}
 bref  vdd  iref i=20u*tanh(max(v(vdd,iref),0)/0.05)
 ven   en   0    {vdd}
-xbias vdd  0    iref en   pdb  nb   nc   ns   ps   bias
+xbias vdd  0    iref en   pdb  nb   nc   ps   bias
 vclk  clks 0    pulse(0 {vdd} 0.5n 100p 100p 9.9n 20n)
 rclk  clks clk  50
 xclk  vdd  0    clk  en   track track_b hold hold_b clock_phases
 
 * ------------------------------------------------------------------------------
-* Inputs, 0.04 V to 0.44 V in 50 mV steps and the mirror image
+* Inputs, 0.10 V to 0.50 V in 50 mV steps and the mirror image
 * ------------------------------------------------------------------------------
 .include switch_input.inc
 rin   ins  in   100
@@ -44,7 +44,7 @@ xch3  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch4  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch5  hold_node 0 cap_cmim w=12.86u l=12.86u
 xch6  hold_node 0 cap_cmim w=12.86u l=12.86u
-xbuf  vdd  0    hold_node out g g nb nc ns ps pdb fvf_buffer
+xbuf  vdd  0    hold_node out g g nb nc ps pdb fvf_buffer
 xload out  0    cap_cmim w=25.8u l=25.8u
 
 * ------------------------------------------------------------------------------
@@ -68,7 +68,7 @@ xco3  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco4  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco5  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco6  hold_other 0 cap_cmim w=12.86u l=12.86u
-xbufo vdd  0    hold_other out_other go go nb nc ns ps pdb fvf_buffer
+xbufo vdd  0    hold_other out_other go go nb nc ps pdb fvf_buffer
 xloado out_other 0 cap_cmim w=25.8u l=25.8u
 
 .control
