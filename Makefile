@@ -5,6 +5,11 @@
 CONFIG      ?= signoff/ilium_track.toml
 CORE_CONFIG ?= signoff/track_hold_core.toml
 CORNER ?= tt
+VENV        := build/venv
+
+# Every Python step, the sign-off posts included, runs from the virtual
+# environment, because the distribution's python3 refuses pip (PEP 668).
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all deps build typical test signoff check records crossings static model-records clean
 
@@ -17,10 +22,13 @@ include layout/layout.mk
 # Build
 # ------------------------------------------------------------------------------
 
-deps:
-	python3 -m pip install -q --no-cache-dir -r requirements.txt
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
 
-build: cosim cells layout
+deps: $(VENV)/bin/python
+	$(VENV)/bin/python -m pip install -q --no-cache-dir -r requirements.txt
+
+build: deps cosim cells layout
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at one corner, with its held spectrum
@@ -38,7 +46,7 @@ typical: deps build
 # Records of the design notes at the typical corner
 # ------------------------------------------------------------------------------
 
-records: build
+records: deps build
 	-signoff sim $(CONFIG) track_hold --corner tt --samples 0
 	-signoff sim $(CONFIG) settle --corner tt
 	-signoff sim $(CONFIG) fvf_loop --corner tt
@@ -51,29 +59,29 @@ records: build
 # Records outside CI: crossings and static transfer
 # ------------------------------------------------------------------------------
 
-crossings: build
+crossings: deps build
 	python3 scripts/records.py crossings
 
-static: build
+static: deps build
 	python3 scripts/records.py static
 
 # The model bench at every corner, then the model's sweeps over frequency and
 # amplitude and its 4096-point spectra (doc/model_records.rst, doc/img).
-model-records: build
+model-records: deps build
 	python3 scripts/model_records.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
-signoff: build
+signoff: deps build
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
-check: build
+check: deps build
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 	python3 scripts/layout_rules.py $(LAYOUT_GDS)
