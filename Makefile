@@ -81,9 +81,13 @@ signoff: deps build
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
+# The drawn core's run goes alongside the macro's, whose longest benches leave
+# cores idle near their end, and its log is printed once both have ended.
 check: deps build
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	@signoff run $(CORE_CONFIG) > build/check_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); macro=$$?; \
+	wait $$core; drawn=$$?; cat build/check_core.log; \
+	test $$macro -eq 0 && test $$drawn -eq 0
 	python3 scripts/layout_rules.py $(LAYOUT_GDS)
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
