@@ -1,5 +1,5 @@
 # ==============================================================================
-# post_fvf_loop.py   phase margin, loop gain and node Y impedance
+# post_fvf_loop.py   phase margin, loop gain and node Z impedance
 # ==============================================================================
 
 import sys

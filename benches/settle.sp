@@ -73,12 +73,10 @@ xln   outn 0    cap_cmim w=25.8u l=25.8u
 .nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
 .nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0
 .nodeset v(xdut.xcore.hp)={vlo}        v(xdut.xcore.hn)={vhi}      v(xdut.xcore.gp)={vdd}    v(xdut.xcore.gn)={vdd}
-* At the slow corner and -40 C the nodes that only leakage holds in sleep let
-* no Newton start converge, not even the operating point itself, and ngspice
-* takes its transient fallback. PD falls at 20 ns and drives those nodes
-* again, and the track phases rewrite the hold nodes before the kick at
-* 152 ns. Fallback starts 0.13 V apart on the hold nodes move the settling
-* error by 0.2 uV.
+* At ss and -40 C the nodes that only leakage holds in sleep need ngspice's
+* gmin stepping to reach the operating point. PD falls at 20 ns and drives
+* those nodes again, and the track phases rewrite the hold nodes before the
+* kick at 152 ns.
 
 .control
 save v(outp) v(outn) v(clk) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.hp) v(xdut.xcore.hn)

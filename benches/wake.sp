@@ -60,12 +60,10 @@ xln   outn 0    cap_cmim w=25.8u l=25.8u
 .nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
 .nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0
 .nodeset v(xdut.xcore.hp)={vhi}        v(xdut.xcore.hn)={vlo}      v(xdut.xcore.gp)={vdd}    v(xdut.xcore.gn)={vdd}
-* At the slow corner and -40 C the nodes that only leakage holds in sleep let
-* no Newton start converge, not even the operating point itself, and ngspice
-* takes its transient fallback. Those nodes are the hold nodes, nodes X and Y
-* and the replica's switched-off diodes, and PD's fall drives them again
-* within a clock period, long before READY. Fallback starts 0.13 V apart on
-* the hold nodes give first samples within 1 uV.
+* At ss and -40 C the nodes that only leakage holds in sleep need ngspice's
+* gmin stepping to reach the operating point. Those nodes are the hold
+* nodes, nodes X, Y and Z and the bias block's switched-off diodes, and PD's
+* fall drives them again within a clock period, long before READY.
 
 .control
 save v(clk) v(pd) v(ready) v(outp) v(outn)

@@ -37,13 +37,13 @@ xmpsd PS   PS   VDD  VDD  sg13_lv_pmos w=16u  l=2u    ng=2    $ PS diode, a quar
 * ------------------------------------------------------------------------------
 * Cascode gate, node Y placed by a resistor
 * ------------------------------------------------------------------------------
-* The diode matches the buffers' cascodes in density, length and VDS, so
-* node Y of each buffer sits at the resistor's drop, just above the sinks'
-* VDSsat floor at 125 C and below what M1 needs at ff and 125 C.
+* The diode matches the buffers' cascodes in density and length, so node Y
+* of each buffer sits near the resistor's drop, just above the sink's VDSsat
+* floor at 125 C and low enough for M1's margin at ff and 125 C.
 xmcss RC   PDI  VDD  VDD  sg13_lv_pmos w=10u  l=0.13u ng=1    $ sleep switch at VDD, since NC sits too high for an NMOS one at ss, -40 C
 xmcs  NC   PS   RC   VDD  sg13_lv_pmos w=16u  l=2u    ng=2    $ copy of the PS diode, 25 uA
 xmcd  NC   NC   YR   VSS  sg13_lv_nmos w=10u  l=0.5u  ng=1    $ buffer cascode replica, 2.5 uA/um
-xry   YR   VSS  VSS  rppd w=1u l=26.5u b=0                    $ 7 kohm, node Y near 0.17 V
+xry   YR   VSS  VSS  rppd w=1u l=26.5u b=0                    $ 7 kohm, node Y at 0.15 V to 0.17 V
 
 * ------------------------------------------------------------------------------
 * Sleep clamps, every gate to its rail

@@ -23,7 +23,7 @@ xsample          OUT            GATE      IN             VSS  sg13_lv_nmos w=40u
 xboost           top            bottom    cap_cmim w=40u    l=40u
 * The falling switch gate couples charge into the floating boost capacitor at
 * the hold edge. 0.25 pF from the bottom plate to VSS keeps that plate above
-* -0.1 V, so the pass-gate pull-down stays under 1.5 V with the input at 0.04 V.
+* -0.1 V, so the pass-gate pull-down stays under 1.5 V at the bottom of the range.
 xbottom_cap      bottom         VSS       cap_cmim w=12.86u l=12.86u
 xcharge          top            refill    VDD            top  sg13_lv_pmos w=4u   l=0.13u ng=2  $ refills the top plate within the hold phase at ss, 125 C
 xbottom          bottom         HOLD      VSS            VSS  sg13_lv_nmos w=4u   l=0.13u ng=2  $ carries the refill current
