@@ -73,7 +73,7 @@ def read_text(path, what):
         raise Failure(f"{shown(path)}: not text ({error.reason} at byte {error.start})") from None
 
 
-def read_limits(path):
+def read_limits(path, included=()):
     text = read_text(path, "limits file")
     try:
         data = tomllib.loads(text)
@@ -82,19 +82,31 @@ def read_limits(path):
 
     # tomllib keeps no positions, so each [[spec]] is matched to its header line
     headers = [number for number, line in enumerate(text.splitlines(), 1) if re.fullmatch(r"\s*\[\[\s*spec\s*\]\]\s*(#.*)?", line)]
-    rows = data.get("spec", [])
-    if not rows:
-        raise Failure(f"{shown(path)}: no [[spec]] rows")
-    for index, row in enumerate(rows):
-        line = headers[index] if len(headers) == len(rows) else "?"
+    own = data.get("spec", [])
+    for index, row in enumerate(own):
+        line = headers[index] if len(headers) == len(own) else "?"
         if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
             raise Failure(f"{shown(path)}:{line}: a [[spec]] row needs a name and a figure")
         if "min" not in row and "max" not in row and not row.get("stretch"):
             raise Failure(f"{shown(path)}:{line}: row {row['name']} has neither min nor max")
+
+    # A sign-off configuration adds its own rows to the locked file it
+    # includes, whose path is taken from the project's root as signoff does.
+    rows, corners = [], []
+    include = data.get("include")
+    if include is not None:
+        target = (ROOT / include).resolve() if isinstance(include, str) else None
+        if target is None or target in included or target == Path(path).resolve():
+            raise Failure(f"{shown(path)}: include {include!r} is no file name or includes itself")
+        rows, corners = read_limits(target, included + (Path(path).resolve(),))
+    rows = rows + own
+    corners = corners + data.get("corner", [])
+    if not rows:
+        raise Failure(f"{shown(path)}: no [[spec]] rows")
     names = [row["name"] for row in rows]
     if len(set(names)) != len(names):
         raise Failure(f"{shown(path)}: a row name is given twice")
-    return rows, data.get("corner", [])
+    return rows, corners
 
 
 def read_pending(path):

@@ -92,6 +92,31 @@ def test_every_row_in_file_order(capsys, tmp_path):
                     "Supply current", "Model gain against the transistors", "Open-loop gain, stretch"]
 
 
+def test_configuration_adds_its_rows_to_the_included_limits(capsys, tmp_path):
+    out = tmp_path / "tables.rst"
+    status, error = run(capsys, out, (CASES / "values_hot.csv", CASES / "cases.config.toml"))
+    assert status == 0, error
+    rows = {row["Parameter"]: row for row in tables(out.read_text())[0]}
+    assert list(rows)[-1] == "Gain at 125 C"
+    hot = rows["Gain at 125 C"]
+    assert (hot["Min"], hot["Max"], hot["Limit"], hot["Status"]) == ("44.5", "44.5", "min 40", "met")
+    assert "125 C" in hot["Conditions"]
+    assert rows["Open-loop gain"]["Typ"] == "52.5"
+
+
+@pytest.mark.parametrize("config, text", [
+    ("self.config.toml", 'include = "tests/cases/datasheet/self.config.toml"\n'),
+    ("absent.config.toml", 'include = "tests/cases/datasheet/absent.limits.toml"\n'),
+])
+def test_bad_include_fails(capsys, tmp_path, config, text):
+    limits = CASES / config if config == "self.config.toml" else tmp_path / config
+    if config != "self.config.toml":
+        limits.write_text(text + '\n[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 40\nunit = "dB"\n')
+    status, error = run(capsys, tmp_path / "tables.rst", (CASES / "core_values.csv", limits))
+    assert status != 0
+    assert "self.config.toml" in error or "absent.limits.toml" in error
+
+
 # ------------------------------------------------------------------------------
 # Missing figures and pending rows
 # ------------------------------------------------------------------------------
