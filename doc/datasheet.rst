@@ -13,12 +13,12 @@ ilium-track is a differential track-and-hold macro for a 10-bit SAR ADC on
 IHP SG13G2 with the 1.2 V sg13_lv devices. It samples at 50 MS/s from one
 supply of 1.14 V to 1.26 V over -40 C to 125 C. Each side has a bootstrapped
 NMOS switch that samples onto 1.5 pF of cap_cmim, followed by a PMOS flipped
-voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's sinks
-share one cascode at node Y, where the loop is compensated, and its level
-shifter takes its current from a replica branch, so the shift follows the
-supply and the PMOS thresholds. A power-down input stops every static current
-path, and a wake-up sequencer raises READY a set number of clock cycles after
-PD falls, ahead of the first good held sample.
+voltage follower (FVF) that drives 1 pF of SAR DAC load. The FVF's cascode
+Ib source is folded, so that one VDSsat lies under M1's drain and every device
+of the buffer stays saturated at 1.14 V at the four corners of section 4, and
+the loop is compensated at the cascode's drain. A power-down input stops every static
+current path, and a wake-up sequencer raises READY a set number of clock
+cycles after PD falls, ahead of the first good held sample.
 
 Every figure in this datasheet names its source: the Python model
 (ilium/model.py, parameters from block benches at the same corner), the
@@ -35,7 +35,7 @@ capacitors and both buffers, with bias and clock_phases as schematics).
                  +-----v-----+ BIAS_EN +---------v--------+
                  |   bias    |<--------| wake_sequencer   |---> READY
                  +--+--+--+--+         +---------^--------+
-            NB NC NS PS |  |                     |
+            NB NC PS    |  |                     |
    CLK --------+--------|--|---------------------+
                |        |  |
         +------v------+ |  |   TRACK, HOLD
@@ -56,14 +56,20 @@ The macro has the pins in the following table.
 Pin         Direction       Level                               Function
 ==========  ==============  ==================================  ==================================
 VDD, VSS    supply          1.14 V to 1.26 V                    analog and logic supply, ground
-INP, INN    analog input    0.24 V common mode, 0.8 Vpp diff.   inputs, each through 100 ohm
-OUTP, OUTN  analog output   0.51 V to 0.91 V                    held outputs, 1 pF each
+INP, INN    analog input    0.30 V common mode, 0.8 Vpp diff.   inputs, each through 100 ohm
+OUTP, OUTN  analog output   0.52 V to 1.00 V (see below)        held outputs, 1 pF each
 CLK         logic input     VDD                                 50 MHz, hold edge on the fall
 PD          logic input     VDD                                 power-down, active high
-IREF        analog input    20 uA into the pin                  reference current
+IREF        analog input    20 uA into the pin at 0.51 V to     reference current
+                            0.81 V
 COUNT[4:0]  logic input     VDD                                 wake-up count in CLK cycles
 READY       logic output    VDD                                 high from the end of the count
 ==========  ==============  ==================================  ==================================
+
+The output range is the lowest and highest output at the ends of the input
+range over tt, slow, fast and slow_cold at 1.14 V and 1.26 V (headroom bench,
+op_bottom_x_v and op_top_x_v, schematic, CI run on commit 99eb1e7). The IREF pin's
+voltage comes from an operating-point print of the bias block (schematic).
 
 4 Operating conditions
 ======================
@@ -79,8 +85,8 @@ Condition                       Value                  Note
 Supply VDD                      1.14 V to 1.26 V
 Temperature                     -40 C to 125 C
 Sample clock                    50 MHz                 100 ps edges through 50 ohm in benches
-Input common mode               0.24 V
-Input swing                     0.8 Vpp differential   0.04 V to 0.44 V on each side
+Input common mode               0.30 V
+Input swing                     0.8 Vpp differential   0.10 V to 0.50 V on each side
 Source resistance               100 ohm per side
 Load                            1 pF per side          SAR DAC
 Reference current               20 uA                  switched off by the system in sleep
@@ -89,6 +95,9 @@ Reference current               20 uA                  switched off by the syste
 5 Electrical characteristics
 ============================
 
+The settling figure is for a full-scale step 0.5 ns after the track phase
+starts, and a step later in the track phase is covered in section 9.
+
 .. include:: datasheet_tables.rst
 
 The model's figures at each corner are given in the following table (model
@@ -96,19 +105,18 @@ bench of the same run, block benches and transistor run on the schematic
 cells). SFDR is taken from the noise-free held record, and SNDR with the
 sampled kT/C and the buffers' .noise added at the corner's temperature.
 Figures in brackets miss the limit of their row. The model's step tables
-predate the buffer rework's understanding of its recovery, and the model is
-rebuilt from its equations in the next step, so its figures at slow and fast
-are not a description of the circuit.
+still come from the stacked buffer's way of measuring them, and the model is
+rebuilt from its equations in a later step.
 
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
 Corner      Transistor SFDR  Model SFDR       Model SNDR       Difference  Model       Model
             (dB, 64 points)  (dB, 64 / 4096)  (dB, 64 / 4096)  (dB)        noise (uV)  settling
                                                                                        (mV)
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
-tt          64.16            63.63 / 63.65    60.82 / 60.10    0.53        199.2       (0.75)
-slow        67.88            (59.11 / 59.11)  56.40 / 55.96    (8.77)      211.2       (1.83)
-fast        62.62            (44.31 / 44.35)  43.94 / 43.86    (18.31)     190.1       (3.05)
-slow_cold   64.77            62.30 / 62.32    60.53 / 60.00    2.47        162.4       (1.09)
+tt          75.60            71.79 / 71.85    63.97 / 62.49    (3.81)      197.2       0.33
+slow        73.80            71.07 / 71.11    63.01 / 61.65    2.74        214.7       0.13
+fast        74.66            74.42 / 74.45    64.66 / 63.23    0.24        184.9       0.06
+slow_cold   77.28            78.33 / 78.31    65.73 / 64.19    1.05        166.2       (0.44)
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
 
 The transistor column is the model bench's own whole-macro run on the
@@ -176,8 +184,8 @@ against COUNT for every COUNT from 0 to 31 (sequencer bench, RTL).
 
 The core is drawn by layout/track_hold_core.tcl from the kit's device
 generators, with the two sides mirrored about the vertical axis and the
-twelve hold units in one common-centroid array. It measures 232.6 um by
-243.8 um (56,703 um2), has no DRC error and matches its schematic in LVS
+twelve hold units in one common-centroid array. It measures 231.0 um by
+228.8 um (52,848 um2), has no DRC error and matches its schematic in LVS
 (``signoff run signoff/track_hold_core.toml`` in the CI run of section 5).
 The bias, the clock phases
 and the sequencer are not drawn. The sequencer is placed and routed alone by
@@ -195,18 +203,15 @@ run of section 5.
 =============================  ===============  =====================  =====================  ==============
 Row                            Limit            Best figure            Worst figure           Source
 =============================  ===============  =====================  =====================  ==============
-Saturation margin              at least 0 mV    35.93 mV, slow_cold    -105.2 mV, slow        schematic
-Model against transistors      at most 3 dB     0.53 dB, tt            18.31 dB, fast         model
-SFDR, stretch                  at least 68 dB   68.77 dB, slow         63.97 dB, fast         extracted core
-Feedthrough, stretch           at most -66 dBc  -44.41 dBc, slow_cold  -42.92 dBc, fast       extracted core
+Model against transistors      at most 3 dB     0.24 dB, fast          3.81 dB, tt            model
+Feedthrough, stretch           at most -66 dBc  -44.24 dBc, slow_cold  -42.85 dBc, fast       extracted core
 =============================  ===============  =====================  =====================  ==============
 
-The saturation margin misses because the Ib sink's cascode cannot stay
-saturated at 1.14 V while M1 keeps the drain-source margin that the SFDR
-needs. The cascode runs in triode at tt and slow, where the loop gain falls
-to 38 dB and 21 dB. The drawn core's own settling row is open only because
-bias and clock_phases are not drawn. A full-scale step 3 ns into the track
-phase instead of 0.5 ns settles to 0.55 mV at tt (schematic hand run, design
-notes, section 10.9). The crossings, the switch's leakage and
-sleep paths, the slow_cold operating point of the long benches and the
-interdigitated M1 devices are listed in signoff/pending.
+The drawn core's own settling row is open only because bias and
+clock_phases are not drawn. A full-scale step 3 ns into the track phase
+instead of 0.5 ns settles to 0.56 mV at slow (schematic hand run, design
+notes, section 11.8), so the settling figure holds for a step early in the
+track phase. At ss, 125 C with low R and C the sink at node Y sits 20 mV
+inside triode (crossings record, design notes, section 11.6). That case, the
+switch's leakage and sleep paths and the interdigitated M1 devices are
+listed in signoff/pending.

@@ -17,8 +17,9 @@ and section 5 come from the first cut, on the schematic, as
 bench, its corner and whether the core was schematic or extracted. Sections
 3.14, 3.15, 8 and 9 cover the model, the sequencer's testbench and its flow, with figures
 from the model, sequencer and flow benches of the whole run in CI. Sections
-3.16 to 3.20 and 10 cover the buffer rework, and the figures of sections 2.2,
-4 and 7.1 were taken again from it.
+3.16 to 3.21 and 10 record the stacked buffer rework. Sections 3.22 to 3.25
+and 11 cover the folded cascode that replaced it, and the figures of
+sections 2, 4 and 7.1 were taken again from the folded design.
 
 2 Operating point
 =================
@@ -26,30 +27,32 @@ from the model, sequencer and flow benches of the whole run in CI. Sections
 2.1 Input common mode
 ---------------------
 
-The input common mode is 0.24 V, so each input swings from 0.04 V to 0.44 V
-for the full scale of 0.8 Vpp differential. The first cut sat at 0.34 V, where
-M2 left saturation at the top of the range at 1.14 V (section 6.1). An NMOS
-switch conducts best near ground, and the bottom of the range is held by the
-shifter offset of section 2.2, not by the common mode.
+The input common mode is 0.30 V, so each input swings from 0.10 V to 0.50 V
+for the full scale of 0.8 Vpp differential. The window is bounded at the
+bottom by M1's drain-source margin at ff and 125 C, where node X sits lowest,
+and at the top by M2's at ss, -40 C and 1.14 V, where node X sits highest
+(section 11.3). M1's VSG moves by 0.18 V between those two corners, so the
+common mode shares what is left between them. The first cut sat at 0.34 V and
+the stacked buffers of sections 6 and 10 at 0.24 V.
 
-2.2 Tracking shifter
---------------------
+2.2 Node Y and the shifter
+--------------------------
 
-Node Y follows the gate-source voltage of a diode PMOS matched to M1 (own well,
-L = 0.5 um, an eighth of M1's density). The replica string holds six shifter
-units against a mirror ratio of eight, so the shift at node G is 4/3 of the
-replica's drop and node Y sits below that diode's gate-source voltage by a
-third of the drop. At tt and 1.14 V node G sits at 0.665 V and node Y at
-0.267 V (headroom bench, whole run of section 10.8). M1 keeps 74 mV to 97 mV
-of drain-source margin at the bottom of the input range at every corner,
-which its linearity needs, and the cascoded sink at node Y takes what is left
-(section 10.3). The shifter's source and sink are mirrored from the replica,
-so the shift follows the supply and the PMOS thresholds. Until the buffer
-rework the string held six and a half units and the sinks were uncascoded
-(section 6).
+Node Y, M1's drain, is the source of the folded cascode, so its level is set
+by the cascode's gate NC. The bias block makes NC with a diode that matches
+the buffers' cascodes in density and length, standing on a 7 kohm rppd that
+carries a copy of the shifter line's 25 uA, so node Y sits at 0.146 V to
+0.174 V at every corner, just above the VDSsat of the sink at 125 C
+(headroom bench, schematic, section 11.3). The shifter's 1.6 kohm carries the
+100 uA of the shifter source, a fixed copy of IREF, so node Z sits about
+0.16 V below node G and the cascode keeps its margin at ss, -40 C, where
+node G is lowest.
 
-M1 carries 257 uA to 262 uA over the corners (headroom bench), within 5 % of
-the 250 uA of the reference.
+M1 carries the sink's 350 uA less the shifter source's 100 uA. Over the
+corners that is 195 uA to 254 uA (headroom bench), because the sink runs at
+node Y's VDS and its mirror unit at the VGS of NB, which falls from 0.34 V at
+ss, -40 C to 0.15 V at ff, 125 C. The shifter source is cascoded against the
+mirror unit's own VDS, so it stays within 2 % of 100 uA.
 
 3 Design failures
 =================
@@ -300,13 +303,83 @@ crossings on commit c74da9c).
 Fix: the doublet is measured against its own low-frequency gain, which the
 post prints as shifter_dc_gain.
 
+3.22 Loop gain lost at 125 C with fast and typical transistors
+--------------------------------------------------------------
+
+Cause: in the stacked buffer the Ib sink's cascode stood between node Y and
+the sinks, so two NMOS VDSsats of about 0.15 V each at 125 C had to fit
+below M1's drain. At ff and 125 C node X sits at 0.40 V at the bottom of the
+range, node Y was held at 0.13 V, and the cascode and the sinks ran 0.16 V
+to 0.20 V into triode (headroom -156 mV at 1.14 V and -201 mV at 1.26 V).
+The buffer worked as a bare source follower: the DC loop gain was 10 dB at
+tt and 125 C, and at ff and 125 C the fvf_loop post found no loop to measure.
+The settle bench read 0.64 mV at ff, 125 C, 1.26 V and 1.23 mV at tt, 125 C,
+1.26 V, and the held spectrum 58.2 dB at ff, 125 C, 1.26 V, on the extracted
+core (``signoff sim`` with ``--at temp=125``, and ``--at vdd=1.26`` for
+settle, on commit 8cf6042). The four sign-off corners put fast transistors
+only at -40 C and typical ones only at 27 C, and the crossings record had
+never run the held spectrum, so no row saw it.
+
+Fix: the cascode is folded (section 11). M1's drain enters at the cascode's
+source, so one VDSsat lies under M1, and the cascode and the sink stay
+saturated at every sign-off corner. The rows sfdr_hot and settling_hot hold
+fast and typical transistors at 125 C in the sign-off configuration, and the
+crossings record runs the held spectrum and tt at 125 C at both supplies.
+
+3.23 Droop counted as settling at 125 C
+---------------------------------------
+
+Cause: at ff and 125 C the open switch leaks about 50 nA out of the hold
+node at the bottom of the range, so the held output drifts by about
+36 uV/ns. The settle bench took its final value 52 ns after the sampling
+instant and counted 1.9 mV of droop as settling error (first folded cut,
+settle at fast with ``--at temp=125 --at vdd=1.26``, schematic).
+
+Fix: the final value is a line fitted to the held output from 30 ns to 60 ns
+after the hold edge and carried back to the sampling instant, and the bench
+prints the drift as settle_up_droop_uv_per_ns and settle_down_droop_uv_per_ns.
+The droop itself stays listed in signoff/pending (switch_leak_bottom).
+
+3.24 Series resistor rang the output after a step
+-------------------------------------------------
+
+Cause: the compensation's series rppd was first 0.78 kohm. A full-scale step
+cuts the cascode off or drives it with the sink's whole current, so the
+cascode's current changes by about 250 uA at once, and the resistor's drop
+moves node Z, and node G through the bypass, by about 0.2 V before the
+capacitor can answer. The output overshot by 70 mV and rang with a 3 ns
+period, and the settle bench read 0.69 mV at tt (schematic, common mode
+0.24 V).
+
+Fix: 0.39 kohm in series with 1.35 pF. With M1 at L = 0.3 um, which moves the
+node-X pole up, the loop keeps 59 degrees at fast, and the overshoot falls to
+about 50 mV without the ring (section 4.1).
+
+3.25 Switch memory left alone on the extracted core
+---------------------------------------------------
+
+Cause: the folded buffer has no slow tail at node Y, so the switch's memory of
+the last sample (design review, D33) is no longer cancelled. On the extracted
+core the gate wiring adds to the switch's overlap, and with 10 fF
+cross-coupled capacitors both hold nodes stepped by about 0.22 mV in
+opposite directions at the hold edge at fast, while node X had settled to
+within 0.03 mV. The settle bench read 0.489 mV at fast and at ff, 125 C,
+1.26 V (extracted core, ``signoff sim``).
+
+Fix: 20 fF cross-coupled capacitors, sized on the extracted core. Settling
+reads 0.313 mV at fast and 0.319 mV at ff, 125 C, 1.26 V, where 15 fF gave
+0.386 mV and 0.388 mV (extracted core, ``signoff sim``). SFDR at fast reads
+75.2 dB against 75.9 dB with 10 fF, and at ff and 125 C 62.5 dB against
+63.8 dB.
+
 4 Records at the typical corner
 ===============================
 
-The figures of this section come from runs of the design after the buffer
-rework (commit c74da9c) at tt, made by ``make records`` (settle, fvf_loop and
-track_hold benches through ``signoff sim``, the settle and track_hold benches
-on the extracted core, and scripts/pd_branches.py).
+The figures of this section come from the folded design at tt: the settle,
+fvf_loop and track_hold benches of the CI run on commit 99eb1e7, the settle
+and track_hold benches on the extracted core, and scripts/pd_branches.py on
+commit 8c35d64, whose circuits differ only in comments. ``make records`` makes the same figures again through
+``signoff sim``.
 
 4.1 Full-scale falling step (R3)
 --------------------------------
@@ -317,14 +390,14 @@ hold edge and the sampling instant 8 ns later.
 
 .. image:: img/settle_tt.png
 
-The rising output overshoots by about 35 mV and the falling one by about
-30 mV, and both have settled well before the hold edge, where the hold nodes
-step down by the switch's pedestal. Node X is within 0.45 mV of its
-long-track value at the hold edge, and 0.32 of its later move reaches the
-floating hold node (x_edge and coupling_ratio figures of the settle bench),
-so the held value misses the long-track reference by 0.03 mV and its own
-60 ns value by 0.08 mV, the settling row's figure at tt. Before the buffer
-rework the figure was 1.17 mV.
+The rising output overshoots by about 50 mV and the falling one by about
+35 mV, and both have settled well before the hold edge, where the hold nodes
+step down by the switch's pedestal. Node X is within 1.6 mV of its
+long-track value at the hold edge on both sides, mostly in common mode, and
+0.20 of its later move reaches the floating hold node (x_edge and
+coupling_ratio figures of the settle bench), so the held value misses the
+long-track reference by 0.14 mV, the settling row's figure at tt, and its own
+final value by 0.05 mV.
 
 4.2 Power-down operating point (R1)
 -----------------------------------
@@ -332,24 +405,24 @@ rework the figure was 1.17 mV.
 The following table lists the largest device currents of the macro in sleep
 at ff, 125 C and 1.26 V, with CLK static low and IREF held on from VDD
 (``python3 scripts/pd_branches.py``, schematic). The supply current is
-3.05 uA, of which the sequencer's standard cells draw about 1.4 uA.
+2.98 uA.
 
 =================================  ============
 Device                             Current (nA)
 =================================  ============
-Sink cascode, each side            474
-Ib sink, each side                 355
-node G clamp, each side            236
-shifter sleep switch, each side    235
-M1, each side                      232
+Sink at node Y, each side          448
+M1, each side                      231
 M2, each side                      214
+node G clamp, each side            211
+shifter sleep switch, each side    210
+cascode, each side                 210
 =================================  ============
 
 Every static path of the bias block and the buffers holds two off devices in
-series: M2 with the cascode and the sinks, the clamp and the shifter switch
-with the cascode and the sinks behind it, and the replica's two lower
-switches. Three paths in the switch hold one
-(design review, F8).
+series: M2 with the sink behind M1, the clamp through the shifter with the
+sleep switch and the cascode, the PS diode with its sleep switch, the NC
+branch with its sleep switch, and IREF with the two pin switches. Three
+paths in the switch hold one (design review, F8).
 
 4.3 Phase margin in hold and in track (R2, S3)
 ----------------------------------------------
@@ -361,26 +434,23 @@ frequency at tt.
 =========  =======================  =======================
 Input      Hold                     Track
 =========  =======================  =======================
-0.04 V     72.4 deg at 98.5 MHz     73.7 deg at 105.2 MHz
-0.24 V     72.6 deg at 97.6 MHz     73.9 deg at 104.5 MHz
-0.44 V     73.5 deg at 94.7 MHz     74.5 deg at 101.8 MHz
+0.10 V     61.8 deg at 112.0 MHz    64.2 deg at 116.7 MHz
+0.30 V     62.4 deg at 110.6 MHz    64.6 deg at 115.2 MHz
+0.50 V     63.1 deg at 107.3 MHz    64.8 deg at 112.1 MHz
 =========  =======================  =======================
 
 .. image:: img/loop_tt.png
 
 In track the bench starts from a DC operating point, which holds no charge on
 the boost capacitor, so the switch gate sits near VDD instead of about
-VDD + VIN. Over the corners the least margin is 69.4 degrees at slow_cold and
-the unity-gain frequency runs from 66.5 MHz (slow) to 117.3 MHz (fast) (CI run
-on commit c74da9c). Until the buffer rework the track cases were in fact
-taken in hold (section 3.17).
+VDD + VIN. Over the corners the least margin is 59.1 degrees at fast and the
+unity-gain frequency runs from 88.7 MHz (slow) to 134.6 MHz (fast).
 
 4.4 Held spectrum
 -----------------
 
-The held spectrum at tt on the extracted core (track_hold bench,
-``make records``) has SFDR 65.4 dB and SNDR 65.3 dB, set by the third
-harmonic (-65.4 dBc).
+The held spectrum at tt on the extracted core (track_hold bench) has SFDR
+76.2 dB and SNDR 76.2 dB, set by the third harmonic (-76.2 dBc).
 
 .. image:: img/spectrum_tt.png
 
@@ -619,10 +689,12 @@ substrate ties, and every port is labelled on metal in the top cell.
 
 .. image:: img/layout_core.png
 
-The two cross-coupled gate capacitors of section 3.16 sit below the hold
-array, each under the nearest unit of the other side's hold node, and each
-switch's gate reaches its capacitor on Metal5, mirrored about the axis. The
-Ib sink is drawn as two rows of 25 fingers that LVS merges.
+The two cross-coupled gate capacitors of sections 3.16 and 3.25 sit below the
+hold array, each under the nearest unit of the other side's hold node, and
+each switch's gate reaches its capacitor on Metal5, mirrored about the axis.
+The sink at node Y is drawn as three rows of 25, 25 and 20 fingers that LVS
+merges, and the compensation's series rppd stands above the shifter in the
+buffer's column.
 
 The core is 232.6 um by 243.8 um (track_hold_core.area_um2 = 56703, CI run on
 commit c74da9c); it was 220.6 um by 224.8 um before the buffer rework. The kit's DRC deck finds no error, LVS
@@ -847,6 +919,9 @@ wait two minutes. The leakage of those 20 cells is not counted in pd_current.
 
 10 Buffer rework
 ================
+
+This section records the stacked buffer of commit c74da9c. Section 11
+replaces it, and its figures are those of that commit's CI run.
 
 10.1 Frame
 ----------
@@ -1130,3 +1205,286 @@ of the track phase the switch still sees the old input, and the boosted gate
 keeps the charge it shared then, which the cross-coupled capacitors of
 section 3.16 do not cancel. The case is listed in signoff/pending as
 settling_step_position.
+
+11 Folded cascode
+=================
+
+11.1 Frame
+----------
+
+The stacked cascode could not keep its saturation at 125 C (section 3.22), so
+the cascode is folded, and the buffer keeps the structure that the
+specification names, a PMOS FVF with a cascode Ib source and an rppd level
+shifter fed by a mirrored current:
+
+* M1's drain (node Y) enters at the source of the cascode. One sink of
+  560 um at node Y carries M1's 250 uA and the shifter's 100 uA, and the
+  cascode carries the shifter current up from node Z, the loop's
+  high-impedance node. A rise of M1's current lowers the cascode's and
+  raises node Z, so the loop's sign is unchanged.
+* The shifter source feeds node G from PS, a cascoded copy of IREF, and the
+  1.6 kohm shifter runs from node G to node Z. The shifter sink and the NS
+  line are gone, because the sink at node Y takes the shifter current back.
+* Node Y's level comes from the cascode's gate NC, made in the bias block by
+  a replica of the cascode standing on a resistor (section 2.2).
+* The dominant pole sits at node Z, a 1.35 pF capacitor in series with
+  0.39 kohm, and the 3 pF bypass runs from node G to node Z.
+* M1 is 240 um at L = 0.3 um, the common mode 0.30 V, and the cross-coupled
+  gate capacitors of the core 20 fF (sections 3.24 and 3.25).
+
+The change went to one fresh reviewer, who read only the specification and
+the changed netlists (design review, section 8).
+
+11.2 Loop budget
+----------------
+
+The following table gives the loop of one buffer at each corner and at 125 C
+with fast and typical transistors (1.26 V), all on the schematic. DC loop
+gain, dominant pole, GB and phase margin are the worst of the fvf_loop
+bench's six cases. Node Z's resistance and its capacitance at 30 MHz come
+from the same bench with 1 A into node Z, in hold at the middle of the range,
+with the loop opened again by Blackman's formula, and the shifter doublet is
+node G against node Z in that run. gm1, gm2 and the cascode's gm come from an
+operating-point print of one buffer at the middle of the range. The node-X
+pole is gm1 (1 - a)/(2 pi Cx) with a the settle bench's coupling ratio on
+the extracted core (0.17 to 0.24, CI run on commit 99eb1e7) and Cx = 1.2 pF
+(load, M1's well and source, M2's drain), and node Y's pole is the
+cascode's gm over 0.45 pF (the junctions and overlaps of M1's drain, the sink
+and the cascode's source in the same print). The before column is the
+stacked buffer at tt and 125 C (fvf_loop on commit 8cf6042), where node Y was
+the high-impedance node.
+
+===========================  =========  =========  =========  =========  =========  =========  =========
+Figure                       Before,    tt         slow       fast       slow_cold  ff, 125 C  tt, 125 C
+                             tt, 125 C                                              1.26 V     1.26 V
+===========================  =========  =========  =========  =========  =========  =========  =========
+gm1 / gm2 (mS)               -          3.82/3.06  3.24/2.60  4.44/3.55  4.18/3.24  3.49/2.87  3.36/2.74
+Cascode gm (mS)              -          1.63       1.25       2.01       1.95       1.28       1.26
+High-impedance node          1.19,      52.5,      44.7,      52.5,      54.2,      34.1,      41.6,
+(kohm, pF at 30 MHz)         6.89       2.42       2.53       2.33       2.52       2.32       2.42
+Shifter doublet centre       -          12.5 MHz   9.3 MHz    27.9 MHz   10.1 MHz   32.2 MHz   24.9 MHz
+DC loop gain                 10.1 dB    44.4 dB    40.8 dB    46.5 dB    45.1 dB    39.8 dB    40.9 dB
+Dominant pole                19.3 MHz   1.10 MHz   1.25 MHz   1.10 MHz   1.02 MHz   1.72 MHz   1.38 MHz
+GB                           39.8 MHz   112.0 MHz  88.7 MHz   134.6 MHz  119.6 MHz  100.5 MHz  94.3 MHz
+Node-X pole, hand figure     -          407 MHz    358 MHz    450 MHz    449 MHz    367 MHz    364 MHz
+Node Y's pole, hand figure   -          576 MHz    442 MHz    711 MHz    690 MHz    453 MHz    446 MHz
+Phase margin                 105.4 deg  61.8 deg   63.8 deg   59.1 deg   65.6 deg   58.1 deg   60.9 deg
+===========================  =========  =========  =========  =========  =========  =========  =========
+
+Before the fold the miss was set by node Y's resistance: with the cascode in
+triode it fell to 1.2 kohm, the loop kept 10 dB, and the buffer followed
+like a bare source follower. After it the loop keeps 40 dB or more at every
+corner and at 125 C, because the cascode stays saturated. The phase margin is
+least at fast, where GB is highest. There the node-X pole lies 3.3 GB away
+and node Y's pole 5.3 GB, and the zero of the series resistor takes back part
+of their phase. Without the resistor the first folded cut kept 42 degrees at fast (hand run
+on a working copy), and a larger resistor rings the output after a step
+(section 3.24).
+
+11.3 Headroom
+-------------
+
+The following table gives one buffer at 1.14 V at the bottom (0.10 V) and top
+(0.50 V) of the input range, with the least VDS - VDSsat of each device over
+the DC sweep and the tracking period (headroom bench, schematic, CI run on
+commit 99eb1e7 at the four corners, and hand runs with ``--at temp=125`` on
+commit 8c35d64, whose circuits differ only in comments, at 125 C). All values are in mV.
+
+=======================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure (mV)              tt          slow        fast        slow_cold   ff, 125 C   tt, 125 C
+=======================  ==========  ==========  ==========  ==========  ==========  ==========
+VSG1, bottom / top       436 / 431   423 / 418   419 / 413   507 / 502   330 / 324   377 / 372
+Node X, bottom / top     536 / 931   523 / 918   519 / 913   607 / 1002  430 / 824   477 / 872
+Node Y                   158         174         146         161         160         167
+Node G, bottom           678         680         703         615         773         725
+Least margin, M1         242         179         260         338         96          138
+Least margin, M2         57          30          101         13          123         76
+Least margin, sink       27          8           38          58          -5          2
+Least margin, cascode    197         120         278         133         256         186
+Least margin, source     208         152         223         306         68          111
+M1 current (uA)          220         233         214         195         254         243
+=======================  ==========  ==========  ==========  ==========  ==========  ==========
+
+At 1.26 V the least margin is 30 mV at tt, 17 mV at slow, 49 mV at fast and
+63 mV at slow_cold, so the headroom row is met at both supplies at every
+corner. At ff and 125 C the sink sits 5 mV inside triode at 1.14 V and 2 mV
+outside it at 1.26 V. The window at the bottom of the range at ff and 125 C
+holds M1's VDSsat of 175 mV, the sink's of 162 mV and 95 mV to share, and M1
+takes most of it, because its drain-source margin sets the static third
+harmonic there (section 11.5).
+
+11.4 Current budget
+-------------------
+
+The following table gives the supply current at tt, 1.2 V and 27 C, by branch,
+from an operating-point print of the bias block and one buffer at the middle
+of the input range (schematic), and the track_hold bench's average supply
+current on the extracted core (CI run on commit 99eb1e7).
+
+==============================  ==============  ==============
+Branch (uA)                     Stacked         Folded
+==============================  ==============  ==============
+M2, each side                   263             220
+Shifter source, each side       130             100
+Bias block                      65              50
+IREF                            20              20
+Clocks, switches and the rest   56              58
+Total, track_hold bench         925             768
+==============================  ==============  ==============
+
+The stacked figures are those of section 10.4. In the folded buffer the
+shifter current returns through the cascode into the sink, so each side
+draws the sink's 320 uA, M1's 220 uA through M2 and the shifter's 100 uA
+through its source. The bias block draws the PS diode's and the NC
+branch's 25 uA each, and the replica string and the NS line are gone. The
+last row is the rest of the measured total, which also holds the change of
+the buffers' currents with the full-scale tone.
+
+11.5 Attempts
+-------------
+
+The fold was sized on the rows of 125 C with fast and typical transistors
+(sfdr_hot, settling_hot) and the four sign-off corners together, in the
+following steps, each against the one before. Figures marked s are hand runs
+of the project's decks through ``signoff sim --schematic`` on working copies,
+those marked x the same benches on the extracted core. Settling is in mV and
+SFDR in dB, and ff 125 and tt 125 are at 125 C and 1.26 V.
+
+==  =============================================  ==========================  ==========================
+No  Change                                         Settling                    SFDR
+==  =============================================  ==========================  ==========================
+0   stacked buffer of section 10 (commit           0.64 ff 125, 1.23 tt 125    58.2 ff 125 (x)
+    8cf6042)                                       (x)
+1   cascode folded, node Y from a cascode          0.69 tt, 0.52 slow, 0.45    72.0 tt, 60.2 tt 125,
+    replica on a resistor at 0.19 V, 1.63 pF       fast, 0.57 slow_cold, 0.90  49.4 ff 125 (s)
+    with 0.78 kohm at node Z, common mode 0.24 V   tt 125 (s)
+1b  as 1 with 0.39 kohm in series                  0.29 tt, 0.42 slow, 0.39    60.4 tt 125, 49.4 ff 125
+                                                   fast, 0.29 slow_cold, 0.32  (s)
+                                                   tt 125, 0.25 ff 125 (s)
+2   common mode 0.30 V, M1 at L = 0.3 um           0.28 tt, 0.37 fast (s)      75.1 tt, 74.0 slow, 73.3
+                                                                               fast, 75.6 slow_cold, 66.9
+                                                                               tt 125, 58.5 ff 125 (s)
+3   reference through a cascode diode into the     0.27 tt, 0.32 slow, 0.49    77.0 tt, 75.7 slow, 75.9
+    sink diode, PS cascoded, NS removed, node Y    fast, 0.19 slow_cold, 0.36  fast, 79.0 slow_cold,
+    at 0.16 V, 1.35 pF at node Z                   tt 125, 0.49 ff 125 (x)     63.8 ff 125 (x)
+4   cross-coupled gate capacitors 20 fF            0.14 tt, 0.23 slow, 0.31    76.2 tt, 75.0 slow, 75.2
+                                                   fast, 0.10 slow_cold, 0.23  fast, 79.7 slow_cold,
+                                                   tt 125, 0.32 ff 125 (x)     69.0 tt 125, 62.5 ff 125
+                                                                               (x)
+==  =============================================  ==========================  ==========================
+
+Attempt 1 is the new frame. It meets SFDR at 27 C with 72 dB, but the
+settling row missed at every corner from the series resistor's kick (section
+3.24), and at ff and 125 C the held spectrum read 49.4 dB. A static transfer
+of the whole macro at ff and 125 C (static_transfer bench, schematic, a
+diagnostic) gave a third harmonic of -49.4 dB against -60.6 dB for the
+stacked buffer, and the held output against the hold node was bent by
+0.65 mV at the ends of the range, while the buffer's own DC sweep read
+-70 dB. The error is static and sits at the bottom of the range, where M1
+kept 21 mV of drain-source margin at 1.14 V and 6 mV at 1.26 V, so its VSG
+follows its VSD there. Attempt 1b took the ring out and left the spectrum.
+
+Attempt 2 moves the window. The common mode raises node X at the bottom of
+the range, and the shorter M1 lowers VSG1 at the top, which M2 at ss, -40 C
+needs. SFDR at ff and 125 C rose to 53.7 dB at 0.27 V and to 58.5 dB at
+0.30 V, where M1 kept 59 mV at 1.26 V, and the node-X pole moved up, so the
+phase margin rose by about 4 degrees at fast. A common mode of 0.32 V left
+M2 22 mV into triode at ss, -40 C (headroom bench, schematic).
+
+Attempt 3 takes node Y's rise with VDD and the mirrors' errors out. In
+attempt 2 the cascode gate's branch was fed from a copy of PS that followed
+VDD, so node Y rose by 15 mV at 1.26 V, and the NS line's copy carried 13 %
+more than the shifter source, which M1 took. Node Y taken from the sink diode
+itself made the mirrors exact but put node Y at 0.34 V at ss, -40 C and cost
+about 8 dB of SFDR at tt (67.3 dB, schematic), so the resistor stayed and the
+copies were cascoded instead. With node Y at 0.16 V, M1 keeps 91 mV at ff,
+125 C and 1.26 V, and the sink 8 mV at slow. On the extracted core every
+SFDR figure was met, and settling missed at fast and at ff and 125 C, from
+the switch's memory (section 3.25).
+
+Attempt 4 sizes the cross-coupled capacitors on the extracted core, and every
+figure of the hot rows and the four sign-off corners is met. The least
+margins are 0.087 mV of settling at fast and 0.54 dB of SFDR at ff and 125 C.
+With 15 fF the settling margin at fast was 0.014 mV, and with 10 fF settling
+missed there while SFDR at ff and 125 C kept 1.8 dB (extracted core).
+
+11.6 Crossings
+--------------
+
+``make crossings`` ran the headroom, fvf_loop, settle and track_hold benches
+once at each crossing, outside CI, on commit 99eb1e7 with the core
+extracted, each bench at the crossing's own supply and temperature (the
+headroom bench at both supplies). The following table gives the results.
+Figures in brackets miss their row.
+
+============  =======  ====  ====  ===============  ============  ========  ====
+Crossing      Process  VDD   Temp  Headroom (mV)    Phase margin  Settling  SFDR
+                       (V)   (C)   1.14 V / 1.26 V  (deg)         (mV)      (dB)
+============  =======  ====  ====  ===============  ============  ========  ====
+ff_hot_low    ff       1.14  125   9.8 / 17.3       61.5          0.234     63.0
+tt_hot_low    tt       1.14  125   1.5 / 9.4        61.2          0.182     70.0
+tt_hot_high   tt       1.26  125   1.5 / 9.4        60.6          0.225     68.3
+sf_cold_low   sf       1.14  -40   48.2 / 49.3      60.2          0.070     78.0
+sf_cold_high  sf       1.26  -40   48.2 / 49.3      59.6          0.149     76.9
+sf_hot_low    sf       1.14  125   2.4 / 10.2       59.0          0.154     68.0
+sf_hot_high   sf       1.26  125   2.4 / 10.2       58.1          0.172     66.3
+fs_cold_low   fs       1.14  -40   30.5 / 51.2      63.9          0.128     79.3
+fs_cold_high  fs       1.26  -40   30.5 / 51.2      63.7          0.227     78.6
+fs_hot_low    fs       1.14  125   1.0 / 9.1        62.4          0.178     71.4
+fs_hot_high   fs       1.26  125   1.0 / 9.1        61.9          0.221     69.7
+ss_low_rc     ss, bcs  1.14  125   [-19.8 / -11.7]  58.3          0.144     76.1
+ff_high_rc    ff, wcs  1.26  -40   67.2 / 69.0      65.8          0.192     73.9
+============  =======  ====  ====  ===============  ============  ========  ====
+
+Settling, SFDR and the loop meet their rows at every crossing, so
+crossing_settling leaves signoff/pending. The headroom row misses at ss,
+125 C with low R and C, where the sink at node Y sits 20 mV inside triode at
+1.14 V. Node Y is the replica resistor's drop, so it falls with the
+resistor, while the sink's VDSsat at 125 C does not. An 8 kohm resistor
+would give the sink about 14 mV more and cost SFDR at ff and 125 C (60.1 dB
+against 62.5 dB, schematic, hand runs of attempt 3), so the case stays
+listed as crossing_headroom. SFDR and settling hold there (76.1 dB and
+0.144 mV). The sink at tt, fs and sf at 125 C keeps 1.0 mV to 2.4 mV at 1.14 V.
+
+11.7 Whole run
+--------------
+
+The CI run on commit 99eb1e7 (``.ci/run`` on a fresh clone with an empty
+HOME and only the system and tool directories on PATH, extracted core, 28 min
+53 s on 8 cores) gives the figures of the following table. An earlier run on
+commit 8c35d64, with the drawn core's sign-off after the macro's and the Ib
+mirror fault aimed at settling, gave the same values in 32 min 12 s. Every row of the specification is met at
+every corner but the model's agreement, and the hot rows are met at 125 C.
+
+===========================  =========  =========  =========  ==========  ==========  ==========
+Figure                       tt         slow       fast       slow_cold   ff, 125 C   tt, 125 C
+                                                                          1.26 V      1.26 V
+===========================  =========  =========  =========  ==========  ==========  ==========
+Settling (mV)                0.140      0.228      0.313      0.103       0.319       0.225
+SFDR (dB)                    76.23      74.96      75.21      79.74       62.54       not run
+SNDR (dB)                    76.22      74.93      75.21      79.34       not run     not run
+Phase margin (deg)           61.8       63.8       59.1       65.6        not run     not run
+Hold noise at 125 C (uV)     225.8      214.7      238.7      214.7       -           -
+First sample after READY     0.044      0.100      0.046      0.078       not run     not run
+(mV)
+Headroom, 1.14 V (mV)        27.1       7.9        38.0       13.3        not run     not run
+===========================  =========  =========  =========  ==========  ==========  ==========
+
+The five mismatch samples at tt read 76.0 dB to 76.3 dB of SFDR, the active
+current at tt is 0.768 mA, and the power-down current at fast and 125 C is
+2.98 uA. The planted faults are all caught: the bypass capacitor returned to
+VDD and the halved Ib mirror fail phase_margin, M1's well on VDD fails lvs,
+and the early READY fails the sequencer testbench. At ss and -40 C the long
+benches now reach their operating point by gmin stepping, without the
+transient fallback.
+
+11.8 Beyond the benches' own cases
+----------------------------------
+
+The settle bench with the full-scale step 3 ns into the track phase instead
+of 0.5 ns reads 0.33 mV at tt, 0.56 mV at slow, 0.20 mV at fast and 0.29 mV
+at slow_cold (hand runs on a copy of the deck, schematic, commit 8c35d64).
+The stacked buffer read 0.55 mV at tt and 0.44 mV at slow_cold there
+(section 10.9). GB is least at slow (88.7 MHz), where the charge that the
+step leaves on node Z has the least time to return before the hold edge. The case stays listed in
+signoff/pending as settling_step_position.

@@ -464,3 +464,87 @@ listed in signoff/pending where they touch a row.
        fallback starts 0.13 V apart moved the figures by less than 1 uV.
      - signoff's fallback note is gone at tt, slow and fast; slow_cold is
        listed in signoff/pending.
+
+8 Review of the folded cascode
+==============================
+
+The fold changed the architecture once more: M1's drain enters at the
+cascode's source, one sink carries M1's current and the shifter's, node Z
+is the loop's high-impedance node, and node Y's level comes from a replica
+of the cascode in the bias block. One reviewer who had no part in the change
+read the specification and the changed netlists alone, worked the cases by
+hand and simulated nothing. The findings are listed in the following table,
+with the runs made on the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - NB carries about 6 pF of sink gates and IREF slews it at 3.3 mV/ns,
+       so by hand the bias needs about 150 ns after PD falls, and the first
+       sample would come near 215 ns.
+     - high
+     - None needed. The wake bench reads 177.8 ns at every corner, set by
+       the count floor, with the first sample at most 0.100 mV off
+       (extracted core, CI run on commit 99eb1e7).
+     - wake_time and wake_first_sample rows at every corner.
+   * - H2
+     - Node Y is placed by a resistor, so at 125 C with low resistance it
+       lies at or below the sink's VDSsat floor, and the sink loses current.
+     - medium
+     - Node Y is kept low, because M1's margin at the bottom of the range
+       sets SFDR at ff and 125 C. The sink keeps 8 mV at slow, and with low
+       R and C at 125 C it sits 5 mV inside triode at ff and 20 mV at ss
+       (1.14 V).
+     - headroom row at every corner (met); crossing_headroom in
+       signoff/pending.
+   * - H3
+     - A full-scale step cuts the cascode off, and node Z then slews at the
+       shifter current, so a step late in the track phase cannot settle.
+     - medium
+     - The step at the start of the track phase settles at every corner on
+       the extracted core. A later step stays listed.
+     - settling and settling_hot rows; settling_step_position in
+       signoff/pending.
+   * - H4
+     - The IREF pin sits two gate-source voltages above VSS, up to about
+       0.8 V at ss, -40 C and 1.14 V.
+     - low
+     - The pin voltage is 0.51 V to 0.81 V (operating-point print, schematic)
+       and is given in the datasheet's pin table. The pin's source stays at
+       or below VDD, so the pin switch's well is never forward-biased.
+     - datasheet, section 3.
+
+9 Findings against landed designs
+=================================
+
+The rows in the following table were found against a landed design and are
+closed as given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Fast and typical transistors at 125 C put the stacked cascode in
+       triode: loop gain 10 dB or less, settling 1.23 mV, SFDR 58.2 dB.
+     - high
+     - Cascode folded.
+     - sfdr_hot and settling_hot rows.
+   * - E2
+     - The output range and the settling row were given without the
+       conditions they hold under.
+     - low
+     - Range over the corners from the headroom bench, step position named.
+     - README and datasheet pin and results tables.
