@@ -38,7 +38,7 @@ build: deps cosim cells layout
 # so here only a missing run output, caught by the plot, stops the target.
 SIM := build/signoff/ilium_track.sim
 
-typical: deps build
+typical: build
 	-signoff sim $(CONFIG) track_hold --corner $(CORNER) --samples 0
 	python3 scripts/plot_spectrum.py $(SIM).track_hold/spec/track_hold/$(CORNER)/track_hold.raw build/spectrum_$(CORNER).png
 
@@ -46,7 +46,7 @@ typical: deps build
 # Records of the design notes at the typical corner
 # ------------------------------------------------------------------------------
 
-records: deps build
+records: build
 	-signoff sim $(CONFIG) track_hold --corner tt --samples 0
 	-signoff sim $(CONFIG) settle --corner tt
 	-signoff sim $(CONFIG) fvf_loop --corner tt
@@ -59,15 +59,15 @@ records: deps build
 # Records outside CI: crossings and static transfer
 # ------------------------------------------------------------------------------
 
-crossings: deps build
+crossings: build
 	python3 scripts/records.py crossings
 
-static: deps build
+static: build
 	python3 scripts/records.py static
 
 # The model bench at every corner, then the model's sweeps over frequency and
 # amplitude and its 4096-point spectra (doc/model_records.rst, doc/img).
-model-records: deps build
+model-records: build
 	python3 scripts/model_records.py
 
 # ------------------------------------------------------------------------------
@@ -77,13 +77,13 @@ model-records: deps build
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps build
+signoff: build
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
 # The drawn core's run goes alongside the macro's, whose longest benches leave
 # cores idle near their end, and its log is printed once both have ended.
-check: deps build
+check: build
 	@signoff run $(CORE_CONFIG) > build/check_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); macro=$$?; \
 	wait $$core; drawn=$$?; cat build/check_core.log; \
