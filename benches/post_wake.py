@@ -13,7 +13,7 @@ from ilium.bench import supply, transient
 from ilium.spectrum import falling_edges, held_samples
 
 DELAY = 8e-9
-NAMES = ("early", "late")
+NAMES = ("ramp", "late")
 
 
 def rising(time, signal, level):

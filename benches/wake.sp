@@ -1,11 +1,15 @@
-wake: PD falling just before and just after a rising CLK edge
+wake: first wake after a supply ramp, second wake just after a rising CLK edge
 * ==============================================================================
 * wake.sp   wake-up time and first held sample after READY
 * ==============================================================================
-* PD falls twice, 0.2 ns before the rising CLK edge at 100.55 ns and, after a
-* second sleep, 0.2 ns after the edge at 600.55 ns. One macro serves both,
-* because one ngspice run takes a single co-simulated sequencer. The
-* reference current stays on in sleep, fed from VDD with finite compliance.
+* The supply ramps up in 10 ns with PD high, and PD falls 1 ns before the
+* rising CLK edge at 100.55 ns, so READY comes 140 ns after PD, the earliest
+* that the count floor allows. After a second sleep PD falls 0.2 ns after the
+* edge at 600.55 ns, so READY comes 160 ns after PD, the latest. One macro
+* serves both, because one ngspice run takes a single co-simulated sequencer.
+* PD and CLK come from the controller's own supply and stand at their levels
+* throughout the ramp. The reference current stays on in sleep, fed from VDD
+* with finite compliance.
 
 .include ../circuits/track_hold_core.spice
 .include ../circuits/ilium_track.spice
@@ -17,12 +21,12 @@ wake: PD falling just before and just after a rising CLK edge
 * ------------------------------------------------------------------------------
 * Supply, references and control
 * ------------------------------------------------------------------------------
-vdd   vdd  0    {vdd}
+vdd   vdd  0    pwl(0 0 0.5n 0 10.5n {vdd})
 * The reference also sinks above VDD, as a PMOS source does, so IREF keeps a
 * DC path in sleep with the pin switches open. Clamped at zero current, it
 * floats there and the first Newton step at t = 0 returns NaN.
 bref  vdd  iref i=20u*tanh(v(vdd,iref)/0.05)
-vpd   pd   0    pwl(0 {vdd} 100.3n {vdd} 100.4n 0 350n 0 350.1n {vdd} 600.7n {vdd} 600.8n 0)
+vpd   pd   0    pwl(0 {vdd} 99.5n {vdd} 99.6n 0 350n 0 350.1n {vdd} 600.7n {vdd} 600.8n 0)
 vc4   c4   0    0
 vc3   c3   0    0
 vc2   c2   0    0
@@ -45,25 +49,6 @@ rinn  inns inn  100
 xdut  vdd  0    inp  inn  outp outn clk  pd   iref c4 c3 c2 c1 c0 ready ilium_track
 xlp   outp 0    cap_cmim w=25.8u l=25.8u
 xln   outn 0    cap_cmim w=25.8u l=25.8u
-
-* ------------------------------------------------------------------------------
-* Sleep state at t = 0
-* ------------------------------------------------------------------------------
-* PD starts high, so the operating point is the macro asleep: bias gates
-* clamped, the clock parked in hold, node G at VDD and the hold nodes near
-* the input. A nodeset on a net that the netlist lacks stops ngspice when its
-* value is a parameter, so only nets that the schematic and the extracted core
-* share are set.
-.nodeset v(xdut.xbias.pdi)={vdd}       v(xdut.pdb)=0               v(xdut.nb)=0              v(xdut.nc)=0
-.nodeset v(xdut.ps)={vdd}
-.nodeset v(xdut.xclk.track_n)={vdd}    v(xdut.xclk.clock_n)={vdd}  v(xdut.xclk.hold_n)=0     v(xdut.xclk.track_b_in)=0
-.nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
-.nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0
-.nodeset v(xdut.xcore.hp)={vhi}        v(xdut.xcore.hn)={vlo}      v(xdut.xcore.gp)={vdd}    v(xdut.xcore.gn)={vdd}
-* At ss and -40 C the nodes that only leakage holds in sleep need ngspice's
-* gmin stepping to reach the operating point. Those nodes are the hold
-* nodes, nodes X, Y and Z and the bias block's switched-off diodes, and PD's
-* fall drives them again within a clock period, long before READY.
 
 .control
 save v(clk) v(pd) v(ready) v(outp) v(outn)

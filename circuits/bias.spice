@@ -29,10 +29,13 @@ xm0   NB   NB   VSS  VSS  sg13_lv_nmos w=32u  l=1u    ng=4    $ mirror unit, 1/1
 * The shifter current is also the folded cascode's current, so it is a fixed
 * copy of the reference and does not fall with the corner. The copy is
 * cascoded from NX, so it sits at the mirror unit's VDS whatever VDD does.
-xmy   PZ   NB   VSS  VSS  sg13_lv_nmos w=40u  l=1u    ng=5    $ 25 uA, the mirror unit's density and finger width
-xmyc  PY   NX   PZ   VSS  sg13_lv_nmos w=10u  l=0.5u  ng=1    $ cascode at the NX diode's density
-xmys  PS   PDB  PY   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1    $ sleep switch
-xmpsd PS   PS   VDD  VDD  sg13_lv_pmos w=16u  l=2u    ng=2    $ PS diode, a quarter of each side's shifter source
+* PS carries about 3 pF of shifter-source gates and starts from VDD at
+* wake-up, so the line runs at each source's full current: PS then falls in
+* about 25 ns once NB is up, and the cascode gate NC, fed from PS, follows.
+xmy   PZ   NB   VSS  VSS  sg13_lv_nmos w=160u l=1u    ng=20   $ 100 uA, the mirror unit's density and finger width
+xmyc  PY   NX   PZ   VSS  sg13_lv_nmos w=40u  l=0.5u  ng=4    $ cascode at the NX diode's density
+xmys  PS   PDB  PY   VSS  sg13_lv_nmos w=16u  l=0.13u ng=4    $ sleep switch
+xmpsd PS   PS   VDD  VDD  sg13_lv_pmos w=64u  l=2u    ng=8    $ PS diode, the size of each side's shifter source
 
 * ------------------------------------------------------------------------------
 * Cascode gate, node Y placed by a resistor
@@ -41,7 +44,7 @@ xmpsd PS   PS   VDD  VDD  sg13_lv_pmos w=16u  l=2u    ng=2    $ PS diode, a quar
 * of each buffer sits near the resistor's drop, just above the sink's VDSsat
 * floor at 125 C and low enough for M1's margin at ff and 125 C.
 xmcss RC   PDI  VDD  VDD  sg13_lv_pmos w=10u  l=0.13u ng=1    $ sleep switch at VDD, since NC sits too high for an NMOS one at ss, -40 C
-xmcs  NC   PS   RC   VDD  sg13_lv_pmos w=16u  l=2u    ng=2    $ copy of the PS diode, 25 uA
+xmcs  NC   PS   RC   VDD  sg13_lv_pmos w=16u  l=2u    ng=2    $ a quarter of the PS diode, 25 uA
 xmcd  NC   NC   YR   VSS  sg13_lv_nmos w=10u  l=0.5u  ng=1    $ buffer cascode replica, 2.5 uA/um
 xry   YR   VSS  VSS  rppd w=1u l=26.5u b=0                    $ 7 kohm, node Y at 0.15 V to 0.17 V
 
