@@ -26,10 +26,16 @@ VCM = 0.30
 
 # Staircase of the steps deck. Each change falls after the sampling instant
 # and before the next track phase, so the open switch's feedthrough of the
-# step never reaches a held value.
-STEP_LEVELS = np.round(np.linspace(0.10, 0.50, 9), 4)
+# step never reaches a held value. Each level is held for two clock periods,
+# so every step starts from a settled level, as the step tables mean: the
+# folded cascode's recovery from a full-scale step still leaves 0.16 mV to
+# 0.18 mV of held error one period later, which with one level a period went
+# into whichever entry the walk made next. Seven levels keep the deck's
+# length near that of nine levels at one period each.
+STEP_LEVELS = np.round(np.linspace(0.10, 0.50, 7), 4)
 STEP_START = 39.3e-9
 STEP_PERIOD = 20e-9
+STEP_HOLD = 2
 STEP_EDGE = 100e-12
 
 # Small step of the buffer deck
@@ -147,10 +153,10 @@ def pair_walk(count):
 
 
 def staircase(folder):
-    """Every ordered pair of the step levels once, one level per clock period,
-    each change at the end of a hold phase."""
+    """Every ordered pair of the step levels once, each level held for
+    STEP_HOLD clock periods, each change at the end of a hold phase."""
     walk = pair_walk(len(STEP_LEVELS))
-    times = [STEP_START + STEP_PERIOD * index for index in range(len(walk) - 1)]
+    times = [STEP_START + STEP_HOLD * STEP_PERIOD * index for index in range(len(walk) - 1)]
     points = [(0.0, STEP_LEVELS[walk[0]])]
     for time, before, after in zip(times, walk[:-1], walk[1:]):
         points += [(time, STEP_LEVELS[before]), (time + STEP_EDGE, STEP_LEVELS[after])]

@@ -3,10 +3,11 @@ model steps: one side through its switch, held error after every step of the inp
 * steps.sp   held error against step size and sign, one side
 * ==============================================================================
 * The input sources vstep and vmirror come from staircase.inc, which the
-* model bench writes beside this deck: every ordered pair of nine levels from
-* 0.10 V to 0.50 V once, one level per clock period, each change placed at
-* the end of a hold phase so that the hold node takes the whole step as the
-* next track phase starts.
+* model bench writes beside this deck: every ordered pair of seven levels from
+* 0.10 V to 0.50 V once, each level held for two clock periods so that every
+* step starts from a settled level, each change placed at the end of a hold
+* phase so that the hold node takes the whole step as the next track phase
+* starts.
 * After the hold edge the hold node floats, as in the core, so the share of
 * the output's later move that reaches it is part of the held error. The
 * other side takes the mirrored steps, 2 vcm - vstep, so that the two sides
