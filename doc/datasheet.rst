@@ -175,8 +175,12 @@ COUNT         N     READY on edge       PD falling to READY (ns)
 
 The wake-up row takes the least COUNT. PD falling to the first good held
 sample after READY and that sample's error against steady state are in the
-table of section 5 (wake bench, extracted core, PD falling just before and
-just after a rising CLK edge). The sequencer's own testbench checks READY
+table of section 5 (wake bench, extracted core). The bench wakes the macro
+twice. The first wake follows a 10 ns supply ramp with PD high, the sleep
+state that leaves node Y highest, and PD falls 1 ns before a rising CLK
+edge, so READY comes 141 ns after PD, the earliest at the count floor. The
+second follows a sleep from the active state, and PD falls 0.2 ns after a
+rising edge, so READY comes 160 ns after PD, the latest. The sequencer's own testbench checks READY
 against COUNT for every COUNT from 0 to 31 (sequencer bench, RTL).
 
 8 Layout

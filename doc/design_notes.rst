@@ -17,7 +17,7 @@ and section 5 come from the first cut, on the schematic, as
 bench, its corner and whether the core was schematic or extracted. Sections
 3.14, 3.15, 8 and 9 cover the model, the sequencer's testbench and its flow, with figures
 from the model, sequencer and flow benches of the whole run in CI. Sections
-3.16 to 3.21 and 10 record the stacked buffer rework. Sections 3.22 to 3.25
+3.16 to 3.21 and 10 record the stacked buffer rework. Sections 3.22 to 3.26
 and 11 cover the folded cascode that replaced it, and the figures of
 sections 2, 4 and 7.1 were taken again from the folded design.
 
@@ -41,7 +41,7 @@ the stacked buffers of sections 6 and 10 at 0.24 V.
 Node Y, M1's drain, is the source of the folded cascode, so its level is set
 by the cascode's gate NC. The bias block makes NC with a diode that matches
 the buffers' cascodes in density and length, standing on a 7 kohm rppd that
-carries a copy of the shifter line's 25 uA, so node Y sits at 0.146 V to
+carries 25 uA, a quarter of the shifter line's 100 uA, so node Y sits at 0.146 V to
 0.174 V at every corner, just above the VDSsat of the sink at 125 C
 (headroom bench, schematic, section 11.3). The shifter's 1.6 kohm carries the
 100 uA of the shifter source, a fixed copy of IREF, so node Z sits about
@@ -372,13 +372,72 @@ reads 0.313 mV at fast and 0.319 mV at ff, 125 C, 1.26 V, where 15 fF gave
 75.2 dB against 75.9 dB with 10 fF, and at ff and 125 C 62.5 dB against
 63.8 dB.
 
+3.26 First wake after a supply ramp
+-----------------------------------
+
+Cause: in sleep the buffer's output and nodes Y and Z have no DC path, so
+they keep whatever level the last event left. A long sleep brings them near
+0 V, the state from which the wake bench used to start, but after a 10 ns
+supply ramp with PD high they sit at 0.76 V, 0.76 V and 0.77 V (extracted
+core, slow_cold). At wake-up node Y falls as the sinks turn on. Through the
+sinks' gate-drain capacitance it holds NB back for about 20 ns, and through
+the cascodes' it drives NC to -0.14 V. NC is pulled up only by a copy of PS,
+and PS fell at the 25 uA of the shifter line with 2.2 pF on it, so the loop
+closed 135 ns after PD. The wake bench now starts from that ramp and lets PD
+fall 1 ns before a rising CLK edge, so READY comes 141 ns after PD and the
+first sample at 159 ns. It read 1.02 mV at slow_cold on the extracted core
+(0.040 mV on the schematic core, ``signoff sim`` of the new deck on the
+bias block of commit 4c27ff1).
+
+The bias nodes of the wake-up at slow_cold are given in the following
+table, from an AC run of the macro at its operating point with a test
+current into each node in turn (diagnostic, schematic). The time is the
+node's swing at its charging current and full capacitance; below threshold
+NB moves two to three times faster.
+
+=====  =======  =========  =========  =====================  ============  ========
+Node   C (pF)   R (kohm)   Pole       Charged by             Swing (V)     Time
+=====  =======  =========  =========  =====================  ============  ========
+NB     5.0      1.89       16.7 MHz   IREF, 20 uA            0 to 0.34     85 ns
+PS     2.2      5.05       14.4 MHz   shifter line, 25 uA    1.14 to 0.47  59 ns
+PS     3.3      1.26       38.4 MHz   shifter line, 100 uA   1.14 to 0.47  22 ns
+NC     0.16     10.2       97 MHz     PS copy, 25 uA         0 to 0.59     4 ns
+=====  =======  =========  =========  =====================  ============  ========
+
+NB and then PS set the miss: NC and the loop are fast once PS has fallen.
+The attempts, each on the ramp case at slow_cold, were these.
+
+1. Sleep clamps that hold node Y at VSS and node Z at VSS or, with node G,
+   at VDD: 0.019 mV and 0.009 mV (schematic core). Each clamp leaves a sleep
+   path through one off device, M2 or the cascode, and the power-down
+   current at fast and 125 C rose from 2.98 uA to 8.21 uA, over its 4 uA
+   limit (pd_current, schematic core). Left out.
+2. The shifter line at 50 uA, its diode half a shifter source: 0.067 mV
+   (extracted core).
+3. The shifter line at 100 uA, its diode the size of one shifter source, so
+   the PS pole moves from 14.4 MHz to 38.4 MHz: 0.023 mV, with the loop
+   closed about 113 ns after PD (extracted core).
+
+Attempts 2 and 3 change one current and count as one idea.
+
+Fix: attempt 3. PS keeps its level, since the diode keeps its density, and
+the NC branch keeps its 25 uA as a quarter of the diode. The macro draws
+75 uA more. After a sleep that follows the active state node Y sits at
+0.39 V to 0.48 V, below its level after the ramp, so the ramp is the worst
+state found. The wake bench on the extracted core reads 0.0028 mV at tt,
+0.045 mV at slow, 0.011 mV at fast and 0.023 mV at slow_cold for the first
+sample after the ramp, with the wake time at 177.8 ns at every corner, and
+the power-down current at fast and 125 C reads 3.08 uA (``signoff sim`` on
+commit 4fa7040).
+
 4 Records at the typical corner
 ===============================
 
 The figures of this section come from the folded design at tt: the settle,
 fvf_loop and track_hold benches of the CI run on commit 99eb1e7, the settle
-and track_hold benches on the extracted core, and scripts/pd_branches.py on
-commit 8c35d64, whose circuits differ only in comments. ``make records`` makes the same figures again through
+and track_hold benches on the extracted core, from before the shifter line
+was widened to 100 uA (section 3.26), and scripts/pd_branches.py on commit
+4fa7040. ``make records`` makes the same figures again through
 ``signoff sim``.
 
 4.1 Full-scale falling step (R3)
@@ -405,7 +464,7 @@ final value by 0.05 mV.
 The following table lists the largest device currents of the macro in sleep
 at ff, 125 C and 1.26 V, with CLK static low and IREF held on from VDD
 (``python3 scripts/pd_branches.py``, schematic). The supply current is
-2.98 uA.
+3.08 uA.
 
 =================================  ============
 Device                             Current (nA)
@@ -1319,24 +1378,25 @@ harmonic there (section 11.5).
 The following table gives the supply current at tt, 1.2 V and 27 C, by branch,
 from an operating-point print of the bias block and one buffer at the middle
 of the input range (schematic), and the track_hold bench's average supply
-current on the extracted core (CI run on commit 99eb1e7).
+current on the extracted core (``signoff sim`` on commit 4fa7040).
 
 ==============================  ==============  ==============
 Branch (uA)                     Stacked         Folded
 ==============================  ==============  ==============
 M2, each side                   263             220
 Shifter source, each side       130             100
-Bias block                      65              50
+Bias block                      65              125
 IREF                            20              20
 Clocks, switches and the rest   56              58
-Total, track_hold bench         925             768
+Total, track_hold bench         925             843
 ==============================  ==============  ==============
 
 The stacked figures are those of section 10.4. In the folded buffer the
 shifter current returns through the cascode into the sink, so each side
 draws the sink's 320 uA, M1's 220 uA through M2 and the shifter's 100 uA
-through its source. The bias block draws the PS diode's and the NC
-branch's 25 uA each, and the replica string and the NS line are gone. The
+through its source. The bias block draws the PS diode's 100 uA, which
+speeds the wake-up (section 3.26), and the NC branch's 25 uA, and the
+replica string and the NS line are gone. The
 last row is the rest of the measured total, which also holds the change of
 the buffers' currents with the full-scale tone.
 

@@ -490,10 +490,10 @@ with the runs made on the design as built.
        so by hand the bias needs about 150 ns after PD falls, and the first
        sample would come near 215 ns.
      - high
-     - None needed. The wake bench reads 177.8 ns at every corner, set by
-       the count floor, with the first sample at most 0.100 mV off
-       (extracted core, CI run on commit 99eb1e7).
-     - wake_time and wake_first_sample rows at every corner.
+     - Shifter line at 100 uA, so PS falls in about 22 ns; after a supply
+       ramp the first sample reads 0.045 mV at most (design notes, section
+       3.26).
+     - wake rows, from a supply ramp.
    * - H2
      - Node Y is placed by a resistor, so at 125 C with low resistance it
        lies at or below the sink's VDSsat floor, and the sink loses current.
