@@ -215,7 +215,8 @@ The drawn core's own settling row is open only because bias and
 clock_phases are not drawn. A full-scale step 3 ns into the track phase
 instead of 0.5 ns settles to 0.56 mV at slow (schematic hand run, design
 notes, section 11.8), so the settling figure holds for a step early in the
-track phase. At ss, 125 C with low R and C the sink at node Y sits 20 mV
-inside triode (crossings record, design notes, section 11.6). That case, the
-switch's leakage and sleep paths and the interdigitated M1 devices are
-listed in signoff/pending.
+track phase. At 125 C with low R and C the sink at node Y sits inside
+triode at 1.14 V: 20 mV at ss and 5 mV at ff (crossings record, design
+notes, section 11.6, and design review H2). Those cases, the switch's
+leakage and sleep paths and the interdigitated M1 devices are listed in
+signoff/pending.

@@ -1505,6 +1505,10 @@ would give the sink about 14 mV more and cost SFDR at ff and 125 C (60.1 dB
 against 62.5 dB, schematic, hand runs of attempt 3), so the case stays
 listed as crossing_headroom. SFDR and settling hold there (76.1 dB and
 0.144 mV). The sink at tt, fs and sf at 125 C keeps 1.0 mV to 2.4 mV at 1.14 V.
+The record runs ff_hot_low with typical passives, so its 9.8 mV is not the
+fast corner's figure: with the fast corner's low R and C the sink sits 5 mV
+inside triode at ff, 125 C and 1.14 V (design review H2), which
+crossing_headroom lists too.
 
 11.7 Whole run
 --------------

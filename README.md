@@ -86,7 +86,7 @@ The open items of signoff/pending are listed in the following table with their f
 |---|---|
 | model_agreement | 3.81 dB at tt, 2.74 dB at slow, 0.24 dB at fast, 1.05 dB at slow_cold; the model is rebuilt in a later step |
 | track_hold_core settling | met in figure (0.313 mV at fast), open because bias and clock_phases around the core are schematics |
-| crossing_headroom | -19.8 mV at ss, 125 C with low R and C (the sink at node Y), crossings record of design notes, section 11.6; every other crossing meets every row |
+| crossing_headroom | the sink at node Y inside triode at 125 C and 1.14 V with low R and C: -19.8 mV at ss (crossings record of design notes, section 11.6) and -5 mV at ff (design review H2) |
 | switch_leak_bottom, switch_sleep_paths | design review F7 and F8; the held output droops by about 11 uV/ns through the open switch at ff, 125 C and 1.26 V |
 | feedthrough_extracted | -43.6 dBc at tt on the extracted core, against the -66 dBc stretch aim |
 | m1_interdigitation | M1 of each side drawn in its own row and well |
