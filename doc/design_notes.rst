@@ -430,6 +430,32 @@ sample after the ramp, with the wake time at 177.8 ns at every corner, and
 the power-down current at fast and 125 C reads 3.08 uA (``signoff sim`` on
 commit 4fa7040).
 
+3.27 Step tables held the walk's previous step
+----------------------------------------------
+
+Cause: the steps deck walked every ordered pair of nine levels with one
+level a period, so each entry of the step tables also held what the walk's
+previous step left one period later. The folded cascode's recovery from a
+full-scale step leaves 0.16 mV to 0.18 mV of held error there, alike for
+both signs of the step (diagnostic copy of the deck at tt with each level
+held for two periods, schematic). The walk gives an entry and its mirrored
+entry different previous steps, so the tables took level-dependent errors
+that the model applies to both sides alike, while the transistors' tails,
+alike on both sides, cancel in the difference. With no step the held error
+read 0.104 mV to -0.089 mV across the range at tt, against a near-constant
+0.10 mV with settled levels. The model read 3.81 dB off the transistors at
+tt on the 25 uA shifter line (CI run on commit 99eb1e7) and 1.87 dB on the
+100 uA line, with 3.29 dB at slow.
+
+Fix: each level is held for two clock periods, so that each entry is one
+step from a settled level, as the model's equation takes it. Seven levels
+keep the deck at 98 periods against 81, and agree with nine levels within
+0.1 dB at every corner (section 8.4, attempts 9 and 10). The model agrees
+within 3 dB at tt, slow and fast and misses at slow_cold by 3.48 dB, where
+the aperture's rise at the top of the range sets the model's third
+harmonic: with a constant aperture the model reads 78.5 dB against 77.8 dB
+on transistors (diagnostic). The row stays in signoff/pending.
+
 4 Records at the typical corner
 ===============================
 
@@ -833,7 +859,8 @@ buffer.sp      one buffer on the hold units through        B(v), gain, output re
                a 5 mV step
 hold.sp        both sides in hold, .noise and .ac          Ch, Ct, vb
 steps.sp       both sides through their switches, every    m(v0, v1), e(v0, v1)
-               ordered pair of nine levels once
+               ordered pair of seven levels once, each
+               level held for two periods
 =============  ==========================================  ========================================
 
 The other side of switch.sp and steps.sp runs on the mirrored input,
@@ -896,8 +923,20 @@ No  Change                                          Model against transistors (d
 6   ramps kept within 10 mV of the range            10.5 tt, 2.02 slow, 6.88 fast,
                                                     9.09 slow_cold
 7   stretches of the full-scale tone in place of    1.09 tt, 4.10 slow, 1.04 fast,
-    the ramps, from 5 (the design)                  0.02 slow_cold
+    the ramps, from 5                               0.02 slow_cold
+8   the shifter line at 100 uA (section 3.26),      1.87 tt, 3.29 slow, 0.28 fast,
+    the benches of 7                                2.39 slow_cold
+9   each level of the steps deck held for two       1.18 tt, 1.86 slow, 0.26 fast,
+    periods, nine levels                            3.48 slow_cold
+10  as 9 with seven levels (the design)             1.18 tt, 1.95 slow, 0.25 fast,
+                                                    3.48 slow_cold
 ==  ==============================================  ====================================
+
+Attempts 9 and 10 change one measurement and count as one idea, and eight
+levels read 1.17 dB at tt, 1.99 dB at slow, 0.24 dB at fast and 3.72 dB at
+slow_cold. Attempt 8 is the model bench (``signoff sim``) at each corner on
+commit 4fa7040, attempt 9 and the eight levels the same on working copies of
+commit 6212632, and attempt 10 ``make model-records`` on commit 6212632.
 
 Attempt 6 shortened the ramps at the ends of the range so much that their
 slope no longer set the held value, and it was dropped. In attempt 5 the
