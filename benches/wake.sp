@@ -7,6 +7,8 @@ wake: first wake after a supply ramp, second wake just after a rising CLK edge
 * that the count floor allows. After a second sleep PD falls 0.2 ns after the
 * edge at 600.55 ns, so READY comes 160 ns after PD, the latest. One macro
 * serves both, because one ngspice run takes a single co-simulated sequencer.
+* At ss and -40 C the operating point at zero supply is reached by ngspice's
+* transient fallback, with every node near 0 V, where the ramp starts.
 * PD and CLK come from the controller's own supply and stand at their levels
 * throughout the ramp. The reference current stays on in sleep, fed from VDD
 * with finite compliance.

@@ -68,7 +68,7 @@ READY       logic output    VDD                                 high from the en
 
 The output range is the lowest and highest output at the ends of the input
 range over tt, slow, fast and slow_cold at 1.14 V and 1.26 V (headroom bench,
-op_bottom_x_v and op_top_x_v, schematic, CI run on commit 99eb1e7). The IREF pin's
+op_bottom_x_v and op_top_x_v, schematic, CI run on commit 785cade). The IREF pin's
 voltage comes from an operating-point print of the bias block (schematic).
 
 4 Operating conditions
@@ -104,19 +104,20 @@ The model's figures at each corner are given in the following table (model
 bench of the same run, block benches and transistor run on the schematic
 cells). SFDR is taken from the noise-free held record, and SNDR with the
 sampled kT/C and the buffers' .noise added at the corner's temperature.
-Figures in brackets miss the limit of their row. The model's step tables
-still come from the stacked buffer's way of measuring them, and the model is
-rebuilt from its equations in a later step.
+Figures in brackets miss the limit of their row. Each entry of the model's
+step tables is one step from a settled level. At slow_cold the aperture's
+rise at the top of the range sets the model's third harmonic, and the model
+is rebuilt from its equations in a later step.
 
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
 Corner      Transistor SFDR  Model SFDR       Model SNDR       Difference  Model       Model
             (dB, 64 points)  (dB, 64 / 4096)  (dB, 64 / 4096)  (dB)        noise (uV)  settling
                                                                                        (mV)
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
-tt          75.60            71.79 / 71.85    63.97 / 62.49    (3.81)      197.2       0.33
-slow        73.80            71.07 / 71.11    63.01 / 61.65    2.74        214.7       0.13
-fast        74.66            74.42 / 74.45    64.66 / 63.23    0.24        184.9       0.06
-slow_cold   77.28            78.33 / 78.31    65.73 / 64.19    1.05        166.2       (0.44)
+tt          75.83            74.66 / 74.64    64.18 / 62.73    1.18        197.2       0.21
+slow        74.08            72.13 / 72.11    63.31 / 61.87    1.95        214.7       0.24
+fast        74.83            74.59 / 74.58    64.66 / 63.24    0.25        184.9       0.01
+slow_cold   77.81            74.34 / 74.33    65.66 / 64.07    (3.48)      166.2       0.04
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
 
 The transistor column is the model bench's own whole-macro run on the
@@ -141,13 +142,14 @@ The model's SFDR against input frequency and amplitude at every corner
 .. image:: img/model_sfdr_amplitude.png
 
 The settle waveform of a full-scale step at tt on the extracted core (settle
-bench, ``make records``). The dashed lines mark the hold edge and the
+bench of the run of section 5, drawn as ``make records`` draws it). The dashed lines mark the hold edge and the
 sampling instant 8 ns later.
 
 .. image:: img/settle_tt.png
 
 The FVF loop gain at tt with the loop broken at the gate of M2 (fvf_loop
-bench, schematic, ``make records``):
+bench, schematic, of the run of section 5, drawn as ``make records`` draws
+it):
 
 .. image:: img/loop_tt.png
 
@@ -207,8 +209,8 @@ run of section 5.
 =============================  ===============  =====================  =====================  ==============
 Row                            Limit            Best figure            Worst figure           Source
 =============================  ===============  =====================  =====================  ==============
-Model against transistors      at most 3 dB     0.24 dB, fast          3.81 dB, tt            model
-Feedthrough, stretch           at most -66 dBc  -44.24 dBc, slow_cold  -42.85 dBc, fast       extracted core
+Model against transistors      at most 3 dB     0.25 dB, fast          3.48 dB, slow_cold     model
+Feedthrough, stretch           at most -66 dBc  -44.25 dBc, slow_cold  -42.85 dBc, fast       extracted core
 =============================  ===============  =====================  =====================  ==============
 
 The drawn core's own settling row is open only because bias and

@@ -460,10 +460,9 @@ on transistors (diagnostic). The row stays in signoff/pending.
 ===============================
 
 The figures of this section come from the folded design at tt: the settle,
-fvf_loop and track_hold benches of the CI run on commit 99eb1e7, the settle
-and track_hold benches on the extracted core, from before the shifter line
-was widened to 100 uA (section 3.26), and scripts/pd_branches.py on commit
-4fa7040. ``make records`` makes the same figures again through
+fvf_loop and track_hold benches of the CI run on commit 785cade, the settle
+and track_hold benches on the extracted core, and scripts/pd_branches.py on
+commit 4fa7040. ``make records`` makes the same figures again through
 ``signoff sim``.
 
 4.1 Full-scale falling step (R3)
@@ -475,14 +474,14 @@ hold edge and the sampling instant 8 ns later.
 
 .. image:: img/settle_tt.png
 
-The rising output overshoots by about 50 mV and the falling one by about
-35 mV, and both have settled well before the hold edge, where the hold nodes
-step down by the switch's pedestal. Node X is within 1.6 mV of its
+The rising output overshoots by about 55 mV and the falling one by about
+38 mV, and both have settled well before the hold edge, where the hold nodes
+step down by the switch's pedestal. Node X is within 0.9 mV of its
 long-track value at the hold edge on both sides, mostly in common mode, and
-0.20 of its later move reaches the floating hold node (x_edge and
+0.19 of its later move reaches the floating hold node (x_edge and
 coupling_ratio figures of the settle bench), so the held value misses the
-long-track reference by 0.14 mV, the settling row's figure at tt, and its own
-final value by 0.05 mV.
+long-track reference by 0.11 mV, the settling row's figure at tt, and its own
+final value by 0.03 mV.
 
 4.2 Power-down operating point (R1)
 -----------------------------------
@@ -519,23 +518,23 @@ frequency at tt.
 =========  =======================  =======================
 Input      Hold                     Track
 =========  =======================  =======================
-0.10 V     61.8 deg at 112.0 MHz    64.2 deg at 116.7 MHz
-0.30 V     62.4 deg at 110.6 MHz    64.6 deg at 115.2 MHz
-0.50 V     63.1 deg at 107.3 MHz    64.8 deg at 112.1 MHz
+0.10 V     60.5 deg at 117.5 MHz    62.7 deg at 122.8 MHz
+0.30 V     61.1 deg at 116.1 MHz    63.2 deg at 121.2 MHz
+0.50 V     61.9 deg at 112.6 MHz    63.5 deg at 118.1 MHz
 =========  =======================  =======================
 
 .. image:: img/loop_tt.png
 
 In track the bench starts from a DC operating point, which holds no charge on
 the boost capacitor, so the switch gate sits near VDD instead of about
-VDD + VIN. Over the corners the least margin is 59.1 degrees at fast and the
-unity-gain frequency runs from 88.7 MHz (slow) to 134.6 MHz (fast).
+VDD + VIN. Over the corners the least margin is 57.8 degrees at fast and the
+unity-gain frequency runs from 93.1 MHz (slow) to 141.2 MHz (fast).
 
 4.4 Held spectrum
 -----------------
 
 The held spectrum at tt on the extracted core (track_hold bench) has SFDR
-76.2 dB and SNDR 76.2 dB, set by the third harmonic (-76.2 dBc).
+76.4 dB and SNDR 76.4 dB, set by the third harmonic (-76.4 dBc).
 
 .. image:: img/spectrum_tt.png
 
@@ -1591,3 +1590,45 @@ The stacked buffer read 0.55 mV at tt and 0.44 mV at slow_cold there
 (section 10.9). GB is least at slow (88.7 MHz), where the charge that the
 step leaves on node Z has the least time to return before the hold edge. The case stays listed in
 signoff/pending as settling_step_position.
+
+11.9 Whole run with the 100 uA shifter line
+-------------------------------------------
+
+The CI run on commit 785cade (``.ci/run`` on a fresh clone with an empty
+HOME and only the system and tool directories on PATH, extracted core) gives
+the figures of the following table, with the shifter line at 100 uA
+(section 3.26) and the model's step tables from settled levels (section
+3.27). Every row of the specification is met at every corner but the
+model's agreement, which misses at slow_cold, and the hot rows are met at
+125 C.
+
+===========================  =========  =========  =========  ==========  ==========  ==========
+Figure                       tt         slow       fast       slow_cold   ff, 125 C   tt, 125 C
+                                                                          1.26 V      1.26 V
+===========================  =========  =========  =========  ==========  ==========  ==========
+Settling (mV)                0.106      0.192      0.285      0.065       0.282       0.189
+SFDR (dB)                    76.36      75.21      75.41      80.73       62.51       not run
+SNDR (dB)                    76.35      75.19      75.40      80.19       not run     not run
+Phase margin (deg)           60.5       62.4       57.8       64.5        not run     not run
+Hold noise at 125 C (uV)     225.8      214.7      238.7      214.7       -           -
+First sample after READY     0.003      0.045      0.011      0.023       not run     not run
+(mV)
+Headroom, 1.14 V (mV)        25.2       7.9        29.0       13.3        not run     not run
+Model against transistors    1.18       1.95       0.25       [3.48]      -           -
+(dB)
+===========================  =========  =========  =========  ==========  ==========  ==========
+
+Against the run on commit 99eb1e7 (section 11.7) settling is better at
+every corner, by 0.03 mV to 0.04 mV, and the phase margin is 1.1 to 1.4
+degrees lower at every corner. The five mismatch samples at tt read 76.3 dB to
+76.6 dB of SFDR, the active current at tt is 0.843 mA and the power-down
+current at fast and 125 C is 3.08 uA. The planted faults are all caught. At
+slow_cold the track_hold, feedthrough and wake benches, and the headroom
+bench at 1.26 V, start from ngspice's transient fallback again
+(fallback_slow_cold in signoff/pending). The run took 57 min 17 s on
+8 cores, against 29 min 1 s for commit 4c27ff1 in an earlier run, and its
+extracted track_hold runs took 23 to 25 minutes each. The settle bench at
+tt, 125 C and 1.26 V on the extracted core took 7.3 min on commit 785cade
+and 7.5 min on commit 4c27ff1, run side by side with nothing else on the
+machine (``signoff sim``), so the change does not account for the longer
+run.
