@@ -17,7 +17,7 @@ and section 5 come from the first cut, on the schematic, as
 bench, its corner and whether the core was schematic or extracted. Sections
 3.14, 3.15, 8 and 9 cover the model, the sequencer's testbench and its flow, with figures
 from the model, sequencer and flow benches of the whole run in CI. Sections
-3.16 to 3.21 and 10 record the stacked buffer rework. Sections 3.22 to 3.26
+3.16 to 3.21 and 10 record the stacked buffer rework. Sections 3.22 to 3.28
 and 11 cover the folded cascode that replaced it, and the figures of
 sections 2, 4 and 7.1 were taken again from the folded design.
 
@@ -455,6 +455,23 @@ within 3 dB at tt, slow and fast and misses at slow_cold by 3.48 dB, where
 the aperture's rise at the top of the range sets the model's third
 harmonic: with a constant aperture the model reads 78.5 dB against 77.8 dB
 on transistors (diagnostic). The row stays in signoff/pending.
+
+3.28 Transient fallback at slow_cold again
+-----------------------------------------
+
+Cause: with the shifter line at 100 uA (section 3.26) the track_hold and
+feedthrough benches, and the headroom bench at 1.26 V, no longer reach their
+operating point at slow_cold by gmin stepping, and ngspice takes its
+transient fallback (CI run on commit 785cade). The shifter line's inner
+nodes PY and PZ lie between three off devices in sleep and hold only
+leakage. The wake bench takes the fallback at zero supply, where its ramp
+starts.
+
+Fix: not yet made. A .nodeset of PY at VDD and PZ at 0 V lets the
+track_hold deck's operating point converge without any stepping
+(diagnostic operating-point run on a copy of the CI deck). The decks say
+that they take the fallback, and fallback_slow_cold stands in
+signoff/pending.
 
 4 Records at the typical corner
 ===============================
