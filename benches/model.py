@@ -41,15 +41,18 @@ STEP_EDGE = 100e-12
 # Small step of the buffer deck
 SMALL_STEP_AT = 20e-9
 
-# Switch deck timing, as typed in benches/model/switch.sp
+# Switch deck timing, as typed in benches/model/switch.sp. Each level spans
+# seven clock periods; the times below are from the start of its first.
 LEVEL_START = 40e-9
-LEVEL_SPAN = 100e-9
+LEVEL_SPAN = 140e-9
 SWITCH_LEVELS = np.round(np.linspace(0.10, 0.50, 9), 4)
 TRACK_CURRENT = 50e-6
-KICK = (96.55e-9, 97.05e-9)
-RAMP_CENTRES = (30.55e-9, 70.55e-9)
-RAMP_BEFORE, RAMP_AFTER = 4e-9, 2e-9
-SEGMENT_POINTS = 25
+QUIET, LOADED = 7.0e-9, 67.0e-9
+PEDESTAL_PERIOD = (60e-9, 80e-9)
+KICK = (136.55e-9, 137.05e-9)
+TONE_EDGES = (50.55e-9, 110.55e-9)
+TONE_BEFORE, TONE_AFTER, TONE_STEP = 30.55e-9, 2e-9, 0.05e-9
+TONE_RETURN = 8.45e-9
 TURN = 80.0
 FULL_SCALE, TONE = 0.2, 24.21875e6
 
@@ -130,10 +133,11 @@ def plots(folder, stem, count):
 # ------------------------------------------------------------------------------
 
 def sources(side, mirror, points):
-    """PWL lines for one side and for the other on the mirrored input."""
+    """PWL lines for one side and for the other on the mirrored input, to
+    10 fs and 0.1 uV, so that a curve written here is the one simulated."""
     lines = []
     for name, sign in ((side, 1), (mirror, -1)):
-        text = " ".join(f"{time * 1e9:.4f}n {VCM + sign * (value - VCM):.4f}" for time, value in points)
+        text = " ".join(f"{time * 1e9:.5f}n {VCM + sign * (value - VCM):.7f}" for time, value in points)
         lines.append(f"{name} 0 pwl({text})\n")
     return "".join(lines)
 
@@ -170,36 +174,48 @@ def staircase(folder):
 # Parameters from the block benches
 # ------------------------------------------------------------------------------
 
-def segment(level, sign):
-    """The stretch of a 24.2 MHz tone that passes the level at the hold edge,
-    rising (sign 1) or falling (sign -1), from RAMP_BEFORE ahead of the edge
-    to RAMP_AFTER behind it, and its slope at the edge. The tone is the
-    full-scale one, or a little larger near the ends of the range, so that
-    every level is passed at 80 degrees of phase or less and has a slope."""
+def tone_through(level, sign):
+    """The 24.2 MHz tone that passes the level at a hold edge, rising (sign 1)
+    or falling (sign -1), as a function of the time from that edge, and its
+    slope there. It is the full-scale tone, or a little larger near the ends
+    of the range, so that every level is passed at 80 degrees of phase or
+    less and has a slope."""
     amplitude = max(FULL_SCALE, abs(level - VCM) / np.sin(np.radians(TURN)))
     phase = np.arcsin((level - VCM) / amplitude)
     if sign < 0:
         phase = np.pi - phase
     omega = 2 * np.pi * TONE
-    times = np.linspace(-RAMP_BEFORE, RAMP_AFTER, SEGMENT_POINTS)
-    values = VCM + amplitude * np.sin(phase + omega * times)
-    return times, values, amplitude * omega * np.cos(phase)
+    return (lambda time: VCM + amplitude * np.sin(phase + omega * time),
+            amplitude * omega * np.cos(phase))
 
 
-def switch_input(folder):
-    """Nine levels, each passed by a rising stretch of the tone at the hold
-    edge of its second period and by a falling one at that of its fourth."""
+def switch_points():
+    """Input of the side under test, as (time, value) points. Each level is
+    held for a period, then the tone runs through two track phases and
+    passes the level at the hold edge of the second, rising, and after a
+    period back at the level it does so again, falling. The sample before
+    each edge and the step as its track phase opens are thus the tone's own,
+    as in a held record of it, and the input returns to the level after each
+    sampling instant."""
     points = [(0.0, SWITCH_LEVELS[0])]
+    times = np.arange(-TONE_BEFORE, TONE_AFTER + TONE_STEP / 2, TONE_STEP)
     for index, level in enumerate(SWITCH_LEVELS):
         base = LEVEL_START + LEVEL_SPAN * index
         if index:
             points += [(base, SWITCH_LEVELS[index - 1]), (base + STEP_EDGE, level)]
-        for centre, sign in zip(RAMP_CENTRES, (1, -1)):
-            times, values, _ = segment(level, sign)
-            points += [(base + centre - 10.55e-9, level), (base + centre - 10.45e-9, values[0])]
-            points += [(base + centre + time, value) for time, value in zip(times, values)]
-            points += [(base + centre + 8.4e-9, values[-1]), (base + centre + 8.5e-9, level)]
+        for edge, sign in zip(TONE_EDGES, (1, -1)):
+            tone = tone_through(level, sign)[0]
+            points += [(base + edge + times[0] - STEP_EDGE, level)]
+            points += [(base + edge + time, tone(time)) for time in times]
+            points += [(base + edge + TONE_RETURN, tone(times[-1])),
+                       (base + edge + TONE_RETURN + STEP_EDGE, level)]
+    return [(round(time, 14), round(value, 7)) for time, value in points]
+
+
+def switch_input(folder):
+    points = switch_points()
     (folder / "switch_input.inc").write_text(sources("vin ins", "vinn inso", points))
+    return points
 
 
 def switch_figures(folder, vdd):
@@ -215,7 +231,7 @@ def switch_figures(folder, vdd):
     open_delay = float(np.median([track_falls[track_falls > edge][0] - edge for edge in clock[:-1]]))
     track_time = float(np.median([fall - track_rises[track_rises < fall][-1] for fall in track_falls]))
 
-    resistance, step, ramps, coupling = [], [], [], []
+    resistance, step, tones, coupling = [], [], [], []
     hold_node, output = tran["v(hold_node)"], tran["v(out)"]
     across = hold_node - tran["v(in)"]
     for index, level in enumerate(SWITCH_LEVELS):
@@ -224,53 +240,74 @@ def switch_figures(folder, vdd):
         def edge(start, stop):
             return clock[(clock > base + start) & (clock < base + stop)][0]
 
-        # Switch resistance and pedestal, period 3 against period 1
-        quiet, loaded = held_samples(time, across, [base + 7.0e-9, base + 47.0e-9], 0.0)
+        # Switch resistance, loaded against quiet, and the pedestal
+        quiet, loaded = held_samples(time, across, [base + QUIET, base + LOADED], 0.0)
         resistance.append((loaded - quiet) / TRACK_CURRENT)
-        step.append(held_samples(time, hold_node, [edge(40e-9, 60e-9) + DELAY], 0.0)[0] - level)
+        step.append(held_samples(time, hold_node, [edge(*PEDESTAL_PERIOD) + DELAY], 0.0)[0] - level)
 
-        # Ramps: hold node and output at the sampling instant, output and
-        # input of the buffer at the edge, and the ramp's centre after the edge
+        # The tone's two passes: hold node and output at the sampling instant,
+        # and output and input of the buffer at the edge
         reading = {}
-        for name, (start, stop), centre in zip(("up", "down"), ((20e-9, 40e-9), (60e-9, 80e-9)),
-                                               RAMP_CENTRES):
-            crossing = edge(start, stop)
+        for name, nominal in zip(("up", "down"), TONE_EDGES):
+            crossing = edge(nominal - 10e-9, nominal + 10e-9)
             node, out = (held_samples(time, wave, [crossing + DELAY, crossing], 0.0)
                          for wave in (hold_node, output))
-            reading[name] = {"node": node[0], "output": out[0], "edge_node": node[1],
-                             "edge_output": out[1], "centre": base + centre - crossing}
-        ramps.append(reading)
+            reading[name] = {"edge": crossing, "node": node[0], "output": out[0],
+                             "edge_node": node[1], "edge_output": out[1]}
+        tones.append(reading)
 
         coupling.append(coupling_ratio(time, output, hold_node, base + KICK[0], base + KICK[1]))
     return {"open_delay": open_delay, "track_time": track_time,
             "switch_resistance": np.array(resistance), "pedestal": np.array(step),
-            "ramps": ramps, "coupling": float(np.mean(coupling))}
+            "tones": tones, "coupling": float(np.mean(coupling))}
 
 
-def ramp_figures(switch, parameters):
-    """Sampling instant and output lag from each level's two stretches of the
-    tone. Each starts with a step as its track phase opens, so the step
-    tables' share is taken out first. Both stretches bend alike, so their
-    difference holds the slope alone. The instant is seen at the sampling
-    instant, so the hold node's move after the edge is in it, and the lag of
-    the tracking RC is taken out because the model integrates that RC itself."""
+def tone_figures(switch, points, parameters):
+    """Sampling instant and output lag from each level's two passes of the
+    tone. The instant is the one at which the model's own hold node, driven
+    by the deck's input through the sample before and the tracking RC, meets
+    the deck's at both passes once an offset common to both is taken out; so
+    the switch's memory of the tone's previous sample is in it. The output
+    lag is the difference of the two passes' buffer errors, after the step
+    tables' share, over twice the slope."""
     p = parameters
+    times, values = np.array(points).T
+
+    def source(time):
+        return np.interp(time, times, values)
+
+    def hold(edge, instant):
+        constant = dataclasses.replace(p, aperture=np.full(len(p.switch_levels), instant))
+        return model.hold_node(constant, source, [edge - PERIOD, edge])
+
     aperture, output_lag, edge_lag = [], [], []
-    for level, resistance, reading in zip(SWITCH_LEVELS, switch["switch_resistance"], switch["ramps"]):
-        node, error, at_edge = {}, {}, {}
-        slope = segment(level, 1)[2]
-        for name, sign in (("up", 1), ("down", -1)):
-            value = reading[name]
-            start = segment(level, sign)[1][0]
-            node[name] = value["node"] - model.step_table(p, "hold_move", level, start)
+    for level, reading in zip(SWITCH_LEVELS, switch["tones"]):
+        slope = tone_through(level, 1)[1]
+        up, down = reading["up"], reading["down"]
+
+        def mismatch(instant):
+            return ((up["node"] - hold(up["edge"], instant)["node"][-1])
+                    - (down["node"] - hold(down["edge"], instant)["node"][-1]))
+
+        # The mismatch is near linear in the instant, so a few secant steps
+        # settle it well below a picosecond
+        first, second = 0.1e-9, 0.3e-9
+        low, high = mismatch(first), mismatch(second)
+        for _ in range(4):
+            if high == low:
+                break
+            first, second = second, second - high * (second - first) / (high - low)
+            low, high = high, mismatch(second)
+        aperture.append(second)
+
+        error = {}
+        for name, value in (("up", up), ("down", down)):
+            held = hold(value["edge"], second)
             error[name] = (value["output"] - model.transfer(p, value["node"])
-                           - model.step_table(p, "held_error", level, start))
-            at_edge[name] = value["edge_output"] - model.transfer(p, value["edge_node"])
-        centre = 0.5 * (reading["up"]["centre"] + reading["down"]["centre"])
-        lag = (SOURCE_RESISTANCE + resistance) * p.c_track
-        aperture.append((node["up"] - node["down"]) / (2 * slope) + centre + lag)
+                           - model.step_table(p, "held_error", held["before"][-1], held["after"][-1]))
         output_lag.append(-(error["up"] - error["down"]) / (2 * slope))
-        edge_lag.append(-(at_edge["up"] - at_edge["down"]) / (2 * slope))
+        at_edge = [value["edge_output"] - model.transfer(p, value["edge_node"]) for value in (up, down)]
+        edge_lag.append(-(at_edge[0] - at_edge[1]) / (2 * slope))
     return np.array(aperture), np.array(output_lag), np.array(edge_lag)
 
 
@@ -335,7 +372,7 @@ def main():
     kit_init(folder)
 
     # Block benches
-    switch_input(folder)
+    points = switch_input(folder)
     simulate(compose(DECKS / "switch.sp", folder, header, netlist), folder)
     switch = switch_figures(folder, vdd)
 
@@ -350,8 +387,9 @@ def main():
     steps = step_figures(folder, vdd, walk, times, switch["pedestal"],
                          (buffer["transfer_in"], buffer["transfer_out"]))
 
-    # The ramps are read through the step tables, so a first set without the
-    # ramp curves is made and then completed.
+    # The tone's passes are read through the model and its step tables, so a
+    # first set without the sampling instant and the output lag is made and
+    # then completed.
     provisional = model.Parameters(
         temp_c=temp, vdd=vdd, vcm=VCM, period=PERIOD, track_time=switch["track_time"],
         open_delay=switch["open_delay"], sample_delay=DELAY, source_resistance=SOURCE_RESISTANCE,
@@ -367,7 +405,7 @@ def main():
                  "buffer.sp": ["transfer_in", "transfer_out", "gain", "output_resistance", "tau"],
                  "hold.sp": ["c_hold", "c_track", "buffer_noise_vrms"],
                  "steps.sp": ["hold_move", "held_error"]})
-    aperture, output_lag, edge_lag = ramp_figures(switch, provisional)
+    aperture, output_lag, edge_lag = tone_figures(switch, points, provisional)
     parameters = dataclasses.replace(provisional, aperture=aperture, output_lag=output_lag)
     model.save_parameters(parameters, folder / "model_parameters.json")
 

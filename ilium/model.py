@@ -217,9 +217,11 @@ def coupling_move(parameters: Parameters, edge_error):
 # Held samples
 # ------------------------------------------------------------------------------
 
-def held_side(parameters: Parameters, source, edges) -> np.ndarray:
-    """Buffer output sample_delay after each hold edge (falling CLK crossing)
-    for one side driven by source(t)."""
+def hold_node(parameters: Parameters, source, edges) -> dict:
+    """Hold node at the sampling instant after each hold edge (falling CLK
+    crossing) for one side driven by source(t), with the node at the end of
+    each track phase, the step at its start (before, after) and the instant
+    at which it closed."""
     p = parameters
     edges = np.asarray(edges, dtype=float)
     started = edges + p.open_delay - p.track_time
@@ -228,17 +230,26 @@ def held_side(parameters: Parameters, source, edges) -> np.ndarray:
     opened = edges + aperture(p, source(edges + p.open_delay))
     tracked = track(p, source, started, opened)
 
-    # Pedestal at the hold edge, then the step's own move of the floating
-    # node, and the buffer's error at the sampling instant from the step and
-    # from the slope of the input at the edge
+    # Pedestal at the hold edge, then the step's own move of the floating node
     before = np.concatenate(([source(started[0])], tracked[:-1]))
     after = source(started)
-    sampled = tracked + pedestal(p, tracked)
-    hold_node = sampled + step_table(p, "hold_move", before, after)
+    node = tracked + pedestal(p, tracked) + step_table(p, "hold_move", before, after)
+    return {"node": node, "tracked": tracked, "before": before, "after": after, "opened": opened}
+
+
+def held_side(parameters: Parameters, source, edges) -> np.ndarray:
+    """Buffer output sample_delay after each hold edge for one side driven by
+    source(t): the hold node through the static transfer, and the buffer's
+    error at the sampling instant from the step and from the slope of the
+    input at the edge."""
+    p = parameters
+    hold = hold_node(p, source, edges)
+    opened = hold["opened"]
     delta = 1e-12
     slope = (source(opened + delta) - source(opened - delta)) / (2 * delta)
-    error = step_table(p, "held_error", before, after) - slope * output_lag(p, tracked)
-    return transfer(p, hold_node) + error
+    error = (step_table(p, "held_error", hold["before"], hold["after"])
+             - slope * output_lag(p, hold["tracked"]))
+    return transfer(p, hold["node"]) + error
 
 
 def sine_source(vcm, amplitude, freq, sign=1.0):

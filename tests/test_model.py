@@ -160,11 +160,83 @@ def test_bad_parameter_fails(tmp_path, change):
 # Staircase of the model bench
 # ------------------------------------------------------------------------------
 
-def test_pair_walk_steps_through_every_ordered_pair_once():
+def model_bench():
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
+
+
+def test_pair_walk_steps_through_every_ordered_pair_once():
+    bench = model_bench()
     walk = bench.pair_walk(9)
     pairs = list(zip(walk[:-1], walk[1:]))
     assert len(pairs) == 81
     assert len(set(pairs)) == 81
+
+
+@pytest.mark.parametrize("instant, lag", [(0.25e-9, 0.0), (0.18e-9, 5e-12)])
+def test_tone_passes_give_back_a_known_sampling_instant_and_lag(instant, lag):
+    """Readings of the switch deck's input made by the model itself, with a
+    known sampling instant and output lag and an offset common to both passes
+    of each level, give both back."""
+    bench = model_bench()
+    levels = bench.SWITCH_LEVELS
+    p = parameters(vcm=bench.VCM, track_time=9.6e-9, open_delay=0.15e-9, switch_levels=levels,
+                   switch_resistance=20.0 + 20.0 * (levels - bench.VCM) ** 2,
+                   pedestal=-0.03 - 0.01 * levels, aperture=np.full(9, instant),
+                   output_lag=np.full(9, lag), step_levels=levels,
+                   hold_move=np.fromfunction(lambda i, j: 1e-4 * (i - j), (9, 9)),
+                   held_error=np.fromfunction(lambda i, j: 2e-4 * (j - i), (9, 9)))
+    points = bench.switch_points()
+    times, values = np.array(points).T
+
+    def source(time):
+        return np.interp(time, times, values)
+
+    tones = []
+    for index, level in enumerate(levels):
+        base = bench.LEVEL_START + bench.LEVEL_SPAN * index
+        reading = {}
+        for name, nominal in zip(("up", "down"), bench.TONE_EDGES):
+            edge = base + nominal + 37e-12
+            node = model.hold_node(p, source, [edge - p.period, edge])["node"][-1] + 1e-3 * level
+            output = model.held_side(p, source, [edge - p.period, edge])[-1] + 1e-3 * level
+            reading[name] = {"edge": edge, "node": node, "output": output, "edge_node": node,
+                             "edge_output": output}
+        tones.append(reading)
+    provisional = parameters(**{**{name: getattr(p, name) for name in model.SCALARS + model.CURVES
+                                   + model.TABLES}, "aperture": np.zeros(9), "output_lag": np.zeros(9)})
+    aperture, output_lag, _ = bench.tone_figures({"tones": tones}, points, provisional)
+    assert aperture == pytest.approx(np.full(9, instant), abs=0.05e-12)
+    assert output_lag == pytest.approx(np.full(9, lag), abs=0.05e-12)
+
+
+# ------------------------------------------------------------------------------
+# Block benches against the core
+# ------------------------------------------------------------------------------
+
+CAPACITOR = r"^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)"
+
+
+def capacitors(path):
+    import re
+    return [match.groups() for match in
+            (re.match(CAPACITOR, line, re.IGNORECASE) for line in path.read_text().splitlines())
+            if match]
+
+
+@pytest.mark.parametrize("deck", ["switch.sp", "steps.sp", "hold.sp"])
+def test_block_bench_side_has_the_core_capacitors(deck):
+    """Each side of a block bench holds the core's hold units and the core's
+    cross-coupled capacitor from the other side's switch gate."""
+    core = capacitors(ROOT / "circuits" / "track_hold_core.spice")
+    core_hold = sorted((w, l) for a, b, w, l in core if a == "HP" and b == "VSS")
+    core_cross = sorted((w, l) for a, b, w, l in core if a == "SGN" and b == "HP")
+    assert len(core_hold) == 6 and len(core_cross) == 1
+
+    bench = capacitors(ROOT / "benches" / "model" / deck)
+    hold = sorted((w, l) for a, b, w, l in bench if a == "hold_node" and b == "0")
+    cross = sorted((w, l) for a, b, w, l in bench if a == "gate_other" and b == "hold_node")
+    assert hold == core_hold
+    assert cross == core_cross

@@ -41,8 +41,8 @@ icap  0    hold_node dc 0 ac 0
 vino  inso 0    {vcm}
 rino  inso ino  100
 xswo  vdd  0    ino  hold_other tr trb ho hob gate_other bootstrap_switch
-xcx   gate hold_other cap_cmim w=2.6u l=2.6u
-xcxo  gate_other hold_node cap_cmim w=2.6u l=2.6u
+xcx   gate hold_other cap_cmim w=3.6u l=3.6u  $ 20 fF, as the core's cross-coupled pair
+xcxo  gate_other hold_node cap_cmim w=3.6u l=3.6u  $ 20 fF, as the core's cross-coupled pair
 rdco  inso hold_other 10meg noisy=0
 xco1  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco2  hold_other 0 cap_cmim w=12.86u l=12.86u

@@ -48,8 +48,8 @@ xload out  0    cap_cmim w=25.8u l=25.8u
 * ------------------------------------------------------------------------------
 rino  inso ino  100
 xswo  vdd  0    ino  hold_other track track_b hold hold_b gate_other bootstrap_switch
-xcx   gate hold_other cap_cmim w=2.6u l=2.6u
-xcxo  gate_other hold_node cap_cmim w=2.6u l=2.6u
+xcx   gate hold_other cap_cmim w=3.6u l=3.6u  $ 20 fF, as the core's cross-coupled pair
+xcxo  gate_other hold_node cap_cmim w=3.6u l=3.6u  $ 20 fF, as the core's cross-coupled pair
 xco1  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco2  hold_other 0 cap_cmim w=12.86u l=12.86u
 xco3  hold_other 0 cap_cmim w=12.86u l=12.86u
