@@ -43,6 +43,11 @@ xch5  thold 0   cap_cmim w=12.86u l=12.86u
 xch6  thold 0   cap_cmim w=12.86u l=12.86u
 xtbuf vdd  0    thold tout tg  tg   nb   nc   ps   pdb  fvf_buffer
 xtload tout 0   cap_cmim w=25.8u l=25.8u
+* The transient starts in hold with the switch open, where only leakage holds
+* the hold node. Without a start for it gmin stepping does not reach the
+* operating point at ss, -40 C and 1.26 V; from the input's common mode it
+* does at each corner and supply that the bench runs.
+.nodeset v(thold)={vcm}
 
 .control
 shell rm -f headroom.raw

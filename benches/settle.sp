@@ -73,10 +73,11 @@ xln   outn 0    cap_cmim w=25.8u l=25.8u
 .nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
 .nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0
 .nodeset v(xdut.xcore.hp)={vlo}        v(xdut.xcore.hn)={vhi}      v(xdut.xcore.gp)={vdd}    v(xdut.xcore.gn)={vdd}
-* At ss and -40 C the nodes that only leakage holds in sleep need ngspice's
-* gmin stepping to reach the operating point. PD falls at 20 ns and drives
-* those nodes again, and the track phases rewrite the hold nodes before the
-* kick at 152 ns.
+* The shifter line's inner node PY lies between three off devices in sleep
+* and sits within a few mV of 0 V there, but from a start at 0 V gmin
+* stepping does not reach the operating point at ss and -40 C. From a start
+* at VDD it does at each corner that the bench runs.
+.nodeset v(xdut.xbias.py)={vdd}
 
 .control
 save v(outp) v(outn) v(clk) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.hp) v(xdut.xcore.hn)

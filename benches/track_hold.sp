@@ -56,10 +56,11 @@ xln   outn 0    cap_cmim w=25.8u l=25.8u
 .nodeset v(xdut.xclk.track_done)={vdd} v(xdut.xclk.hold_done)=0
 .nodeset v(xdut.track)=0               v(xdut.track_b)={vdd}       v(xdut.hold)={vdd}        v(xdut.hold_b)=0
 .nodeset v(xdut.xcore.hp)={vcm}        v(xdut.xcore.hn)={vcm}      v(xdut.xcore.gp)={vdd}    v(xdut.xcore.gn)={vdd}
-* At ss and -40 C the nodes that only leakage holds in sleep let no Newton
-* start converge, and ngspice takes its transient fallback to the operating
-* point. PD falls at 20 ns and drives those nodes again, and the track phases
-* rewrite the hold nodes before the first sample after 200 ns.
+* The shifter line's inner node PY lies between three off devices in sleep
+* and sits within a few mV of 0 V there, but from a start at 0 V gmin
+* stepping does not reach the operating point at ss and -40 C. From a start
+* at VDD it does at each corner that the bench runs.
+.nodeset v(xdut.xbias.py)={vdd}
 
 .control
 * The extracted core names the switch's nodes xswp_NAME and the schematic
