@@ -68,7 +68,7 @@ READY       logic output    VDD                                 high from the en
 
 The output range is the lowest and highest output at the ends of the input
 range over tt, slow, fast and slow_cold at 1.14 V and 1.26 V (headroom bench,
-op_bottom_x_v and op_top_x_v, schematic, CI run on commit 785cade). The IREF pin's
+op_bottom_x_v and op_top_x_v, schematic, CI run on commit b138202). The IREF pin's
 voltage comes from an operating-point print of the bias block (schematic).
 
 4 Operating conditions
@@ -104,20 +104,19 @@ The model's figures at each corner are given in the following table (model
 bench of the same run, block benches and transistor run on the schematic
 cells). SFDR is taken from the noise-free held record, and SNDR with the
 sampled kT/C and the buffers' .noise added at the corner's temperature.
-Figures in brackets miss the limit of their row. Each entry of the model's
-step tables is one step from a settled level. At slow_cold the aperture's
-rise at the top of the range sets the model's third harmonic, and the model
-is rebuilt from its equations in a later step.
+Each entry of the model's step tables is one step from a settled level, and
+the sampling instant is read after the tone's own sample before, as in the
+held record. The model is rebuilt from its equations in a later step.
 
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
 Corner      Transistor SFDR  Model SFDR       Model SNDR       Difference  Model       Model
             (dB, 64 points)  (dB, 64 / 4096)  (dB, 64 / 4096)  (dB)        noise (uV)  settling
                                                                                        (mV)
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
-tt          75.83            74.66 / 74.64    64.18 / 62.73    1.18        197.2       0.21
-slow        74.08            72.13 / 72.11    63.31 / 61.87    1.95        214.7       0.24
-fast        74.83            74.59 / 74.58    64.66 / 63.24    0.25        184.9       0.01
-slow_cold   77.81            74.34 / 74.33    65.66 / 64.07    (3.48)      166.2       0.04
+tt          75.83            77.16 / 77.17    64.38 / 62.91    1.32        196.9       0.13
+slow        74.08            71.55 / 71.54    63.31 / 61.87    2.53        214.4       0.20
+fast        74.83            76.13 / 76.14    64.79 / 63.39    1.30        184.6       0.12
+slow_cold   77.79            76.38 / 76.39    65.89 / 64.28    1.41        166.0       0.05
 ==========  ===============  ===============  ===============  ==========  ==========  ==========
 
 The transistor column is the model bench's own whole-macro run on the
@@ -202,14 +201,13 @@ the kit's stock flow (flow bench).
 9 Rows not met
 ==============
 
-The rows in the following table are not met. Each stays in signoff/pending
-with the attempts recorded in the design notes, and the figures are from the
-run of section 5.
+Every row of the specification is met at every corner in the run of section
+5. The stretch row in the following table, which gates nothing, is not met;
+its cause stands in signoff/pending as feedthrough_extracted.
 
 =============================  ===============  =====================  =====================  ==============
 Row                            Limit            Best figure            Worst figure           Source
 =============================  ===============  =====================  =====================  ==============
-Model against transistors      at most 3 dB     0.25 dB, fast          3.48 dB, slow_cold     model
 Feedthrough, stretch           at most -66 dBc  -44.25 dBc, slow_cold  -42.85 dBc, fast       extracted core
 =============================  ===============  =====================  =====================  ==============
 
@@ -220,5 +218,5 @@ notes, section 11.8), so the settling figure holds for a step early in the
 track phase. At 125 C with low R and C the sink at node Y sits inside
 triode at 1.14 V: 20 mV at ss and 5 mV at ff (crossings record, design
 notes, section 11.6, and design review H2). Those cases, the switch's
-leakage and sleep paths and the interdigitated M1 devices are listed in
-signoff/pending.
+leakage and sleep paths, the interdigitated M1 devices and the rebuild of
+the model from its equations are listed in signoff/pending.

@@ -17,7 +17,7 @@ and section 5 come from the first cut, on the schematic, as
 bench, its corner and whether the core was schematic or extracted. Sections
 3.14, 3.15, 8 and 9 cover the model, the sequencer's testbench and its flow, with figures
 from the model, sequencer and flow benches of the whole run in CI. Sections
-3.16 to 3.21 and 10 record the stacked buffer rework. Sections 3.22 to 3.28
+3.16 to 3.21 and 10 record the stacked buffer rework. Sections 3.22 to 3.30
 and 11 cover the folded cascode that replaced it, and the figures of
 sections 2, 4 and 7.1 were taken again from the folded design.
 
@@ -450,11 +450,12 @@ tt on the 25 uA shifter line (CI run on commit 99eb1e7) and 1.87 dB on the
 Fix: each level is held for two clock periods, so that each entry is one
 step from a settled level, as the model's equation takes it. Seven levels
 keep the deck at 98 periods against 81, and agree with nine levels within
-0.1 dB at every corner (section 8.4, attempts 9 and 10). The model agrees
-within 3 dB at tt, slow and fast and misses at slow_cold by 3.48 dB, where
-the aperture's rise at the top of the range sets the model's third
-harmonic: with a constant aperture the model reads 78.5 dB against 77.8 dB
-on transistors (diagnostic). The row stays in signoff/pending.
+0.1 dB at every corner (section 8.4, attempts 9 and 10). With these tables
+the model agreed within 3 dB at tt, slow and fast and missed at slow_cold by
+3.48 dB, where the aperture's rise at the top of the range set the model's
+third harmonic: with a constant aperture the model read 78.5 dB against
+77.8 dB on transistors (diagnostic). Sections 3.29 and 3.30 give the causes
+of that rise.
 
 3.28 Transient fallback at slow_cold again
 -----------------------------------------
@@ -467,11 +468,82 @@ nodes PY and PZ lie between three off devices in sleep and hold only
 leakage. The wake bench takes the fallback at zero supply, where its ramp
 starts.
 
-Fix: not yet made. A .nodeset of PY at VDD and PZ at 0 V lets the
-track_hold deck's operating point converge without any stepping
-(diagnostic operating-point run on a copy of the CI deck). The decks say
-that they take the fallback, and fallback_slow_cold stands in
-signoff/pending.
+In sleep PY sits within a few mV of 0 V (0.27 mV at slow_cold, 2.2 mV at
+tt, operating-point prints). The headroom bench's transient starts in hold
+with the switch open, so there the hold node holds only leakage.
+
+Fix: the track_hold, feedthrough and settle decks start PY from VDD, and
+the headroom deck starts its hold node from the common mode. Operating-point
+runs on copies of the CI decks of commit 886c7bc with these nodesets reach
+the operating point by gmin stepping at every corner that each bench runs,
+the five mismatch samples and the core's own settle bench included
+(diagnostic). Other starts did not hold at slow_cold: PY and PZ at 0 V, PZ
+at 0 V alone, or PY at VDD / 2 with PZ at 0 V left the track_hold and
+feedthrough decks on the fallback, and PY at VDD with PZ at 0 V moved the
+settle deck onto it. The wake deck still starts from the fallback at zero
+supply, where every node sits near 0 V and the ramp starts, and says so, as
+design review D15 allows.
+
+In the CI run on commit b138202 signoff notes the fallback for the wake
+bench alone. The figures of the track_hold, feedthrough and settle benches
+moved by 0.05 dB of SFDR and 0.001 mV of settling or less, but the headroom
+bench at slow_cold and 1.26 V read 55.2 mV against 68.4 mV. Its hold node
+is released after the nodeset and settles at 0.80 V, where only leakage sets
+it, against 0.09 V from the fallback, and the least margin of the sink over
+the tracked period still holds something of the start. A hold node set to
+the common mode by .ic reads 8.5 mV at slow and 1.14 V against 7.9 mV,
+11.3 mV at slow_cold and 1.14 V against 13.3 mV, and 0.2 mV to 15 mV more at
+the other corners and supplies (``signoff sim`` on a working copy,
+diagnostic). The row's least figure, at slow and 1.14 V, is the lower with
+the nodeset, which stays; the tracked margin of the headroom bench holds up
+to 15 mV of its start.
+
+3.29 Model benches kept the old cross-coupled capacitors
+--------------------------------------------------------
+
+Cause: the fold gave the core 20 fF cross-coupled gate capacitors (section
+3.25), and the switch, steps and hold decks of the model bench kept the
+10 fF of the stacked buffer. Each hold node there took half the kick of the
+other side's gate, so the model's hold node sat about 8 mV from the core's
+at tt, a share that also followed the level (diagnostic: the offset common
+to both passes of each level when the model's hold node is fitted to the
+held samples of the model bench's transistor run).
+
+Fix: the three decks hold 20 fF, and a test holds each side of them to the
+core's hold units and cross-coupled capacitor. The model then read 1.12 dB
+off the transistors at tt, 2.66 dB at slow, 1.26 dB at fast and 3.96 dB at
+slow_cold (model bench, ``signoff sim`` at each corner on a working copy of
+commit 9978cd5 with the three decks changed, schematic), so the miss at
+slow_cold grew, and section 3.30 gives the rest.
+
+3.30 Sampling instant taken after a sample at the same level
+------------------------------------------------------------
+
+Cause: the switch deck took the sampling instant from 6 ns stretches of the
+tone that started from the level itself, held the period before. In a held
+record of the tone at 24.2 MHz the sample before lies near the mirrored
+level, and the switch's memory of it (section 3.25) moves the instant. At
+slow_cold, with 20 fF in the decks, the third harmonic of one side's held
+hold node read 32.7 uV at 103 degrees in the model against 27.3 uV at 69
+degrees on transistors, while the buffer's own share, the output's third
+harmonic less the hold node's, read 20.3 uV against 17.5 uV at nearly the
+same phase. The sampling instant that each held sample of the transistor
+run implies rose 13.7 ps from 0.112 V to 0.488 V, against 16.3 ps on the
+deck's curve, most of the difference in the top 0.1 V (diagnostic on the
+model bench's transistor run).
+
+Fix: the switch deck runs the tone through two whole periods before each
+pass, so the sample before and the step as the track phase opens are the
+tone's own. The sampling instant is the one at which the model's own hold
+node, driven by the deck's input through the sample before, the tracking RC
+and the step tables, meets the deck's at the rising and the falling pass of
+a level once an offset common to both is taken out, and a test gives back a
+known instant and lag from readings that the model makes itself. At
+slow_cold the model's held hold node then reads 26.9 uV at 81 degrees, and
+the model agrees with the transistors within 1.41 dB (section 8.4, attempt
+12). The instant now holds the memory of a sample near the mirrored level,
+as at bin 31; at low input frequencies, where the sample before lies near
+the same level, the slope that multiplies the instant is small.
 
 4 Records at the typical corner
 ===============================
@@ -851,8 +923,8 @@ The aperture holds the switch's own turn-off and the move of the floating
 hold node that follows the buffer's lag behind a moving input. Node X lags a
 ramp by edge_lag at the hold edge, and a share k of its later move reaches the
 hold node, which gives k/(1 - k) of the lag (coupling_share, model bench in
-the CI run on commit 3bbfa5a). At tt the lag is 179.4 ps and the coupling ratio 0.379, so about 110 ps of the
-353 ps aperture come from the coupling.
+the CI run on commit b138202). At tt the lag is 86.3 ps and the coupling
+ratio 0.250, so about 29 ps of the 213 ps aperture come from the coupling.
 
 8.2 Block benches
 -----------------
@@ -866,10 +938,10 @@ writes model_parameters.json beside them.
 Deck           Circuit and stimulus                        Parameters
 =============  ==========================================  ========================================
 switch.sp      both sides with clock phases and bias,      Ron(v), p(v), a(v), l(v), coupling
-               nine levels, a 50 uA track current, a       ratio k, track time
-               rising and a falling stretch of the
-               full-scale tone through each level, a
-               20 fC kick on the output
+               nine levels, a 50 uA track current, the     ratio k, track time
+               full-scale tone through two periods up
+               to a rising and to a falling pass of
+               each level, a 20 fC kick on the output
 buffer.sp      one buffer on the hold units through        B(v), gain, output resistance, time
                120 ohm, DC sweeps with 0 and 20 uA load,   constant tau
                a 5 mV step
@@ -885,6 +957,13 @@ and the held error of a full-scale step as 2.9 mV, because that side's steps
 kicked the shared bias lines with nothing to cancel them. With both sides the
 ratio is 0.379 at tt, against 0.370 in the settle bench on the schematic.
 
+The sampling instant a(v) is the one at which the model's own hold node,
+driven by switch.sp's input, meets the deck's at both passes of a level
+once an offset common to both is taken out, so the switch's memory of the
+tone's sample before is in it (section 3.30). The output lag l(v) is the
+difference of the two passes' buffer errors, after the step tables' share,
+over twice the tone's slope at the level.
+
 The same command then runs the track_hold deck on the same schematic cells,
 takes its 64 held samples at bin 31 as the track_hold bench does, and prints
 sfdr_error_db, the absolute difference of the model's SFDR (noise-free, as
@@ -894,7 +973,7 @@ the transient is) from the transistors'.
 -------------
 
 The following table gives the model bench at each corner in the whole
-``signoff run signoff/ilium_track.toml`` of CI on commit 3bbfa5a (schematic
+``signoff run signoff/ilium_track.toml`` of CI on commit b138202 (schematic
 cells).
 
 ==========  ===========  ==========  ==========  ===============  ==========
@@ -902,19 +981,17 @@ Corner      Transistor   Model SFDR  Difference  Model SNDR       Model
             SFDR (dB)    (dB)        (dB)        (dB, 64 / 4096)  settling
                                                                   (mV)
 ==========  ===========  ==========  ==========  ===============  ==========
-tt          62.94        61.85       1.09        60.2 / 59.4      1.87
-slow        55.37        59.47       [4.10]      58.6 / 57.6      5.75
-fast        59.47        58.43       1.04        57.6 / 57.2      0.83
-slow_cold   59.66        59.67       0.02        59.1 / 58.5      1.98
+tt          75.83        77.16       1.32        64.4 / 62.9      0.13
+slow        74.08        71.55       2.53        63.3 / 61.9      0.20
+fast        74.83        76.13       1.30        64.8 / 63.4      0.12
+slow_cold   77.79        76.38       1.41        65.9 / 64.3      0.05
 ==========  ===========  ==========  ==========  ===============  ==========
 
 The model's settling column is the differential error of a full-scale step
-from the step tables, which the settle bench reads as 1.30 mV (tt) and
-6.11 mV (slow) on the schematic. At slow the hold node's third harmonic has
-the transistors' phase but is 3.7 dB smaller. The step tables are taken with
-the input flat after each step, while the tone keeps moving the input the way
-it jumped, which deepens the falling side's stalled recovery (section 6.3).
-The row stays in signoff/pending.
+from the step tables. The row is met at every corner. The least margin is
+at slow, where the model's third harmonic in the differential record reads
+104.8 uV against 78.0 uV on transistors, 9 degrees apart (diagnostic on the
+parameter files and transistor run of the same model bench).
 
 8.4 Attempts on the agreement row
 ---------------------------------
@@ -944,8 +1021,15 @@ No  Change                                          Model against transistors (d
     the benches of 7                                2.39 slow_cold
 9   each level of the steps deck held for two       1.18 tt, 1.86 slow, 0.26 fast,
     periods, nine levels                            3.48 slow_cold
-10  as 9 with seven levels (the design)             1.18 tt, 1.95 slow, 0.25 fast,
+10  as 9 with seven levels                          1.18 tt, 1.95 slow, 0.25 fast,
                                                     3.48 slow_cold
+11  the core's 20 fF cross-coupled capacitors in    1.12 tt, 2.66 slow, 1.26 fast,
+    the switch, steps and hold decks (section       3.96 slow_cold
+    3.29)
+12  the sampling instant from two whole periods     1.32 tt, 2.53 slow, 1.30 fast,
+    of the tone before each pass, through the       1.41 slow_cold
+    model's own hold node (section 3.30, the
+    design)
 ==  ==============================================  ====================================
 
 Attempts 9 and 10 change one measurement and count as one idea, and eight
@@ -953,6 +1037,12 @@ levels read 1.17 dB at tt, 1.99 dB at slow, 0.24 dB at fast and 3.72 dB at
 slow_cold. Attempt 8 is the model bench (``signoff sim``) at each corner on
 commit 4fa7040, attempt 9 and the eight levels the same on working copies of
 commit 6212632, and attempt 10 ``make model-records`` on commit 6212632.
+Attempts 11 and 12 are the model bench (``signoff sim``) at each corner on a
+working copy of commit 9978cd5 with the three decks changed, and with the
+benches of commit b138202, whose CI run gives the same figures. Attempt 11
+mends a bench that did not hold the core, and attempt 12 changes what the
+switch deck measures and how it is read, a new idea after the retuned
+tables of 9 and 10.
 
 Attempt 6 shortened the ramps at the ends of the range so much that their
 slope no longer set the held value, and it was dropped. In attempt 5 the
@@ -1641,11 +1731,29 @@ degrees lower at every corner. The five mismatch samples at tt read 76.3 dB to
 76.6 dB of SFDR, the active current at tt is 0.843 mA and the power-down
 current at fast and 125 C is 3.08 uA. The planted faults are all caught. At
 slow_cold the track_hold, feedthrough and wake benches, and the headroom
-bench at 1.26 V, start from ngspice's transient fallback again
-(fallback_slow_cold in signoff/pending). The run took 57 min 17 s on
+bench at 1.26 V, start from ngspice's transient fallback again (section
+3.28). The run took 57 min 17 s on
 8 cores, against 29 min 1 s for commit 4c27ff1 in an earlier run, and its
 extracted track_hold runs took 23 to 25 minutes each. The settle bench at
 tt, 125 C and 1.26 V on the extracted core took 7.3 min on commit 785cade
 and 7.5 min on commit 4c27ff1, run side by side with nothing else on the
 machine (``signoff sim``), so the change does not account for the longer
 run.
+
+11.10 Whole run with the model's benches mended
+-----------------------------------------------
+
+The CI run on commit b138202 (``.ci/run`` on a fresh clone with an empty
+HOME, only the system and tool directories on PATH and the locked limits
+beside it, extracted core) holds the model benches of sections 3.29 and
+3.30 and the nodesets of section 3.28. Against the run on commit 785cade
+(section 11.9) the model reads 1.32 dB off the transistors at tt, 2.53 dB
+at slow, 1.30 dB at fast and 1.41 dB at slow_cold, so every row of the
+specification is met at every corner, and ``signoff run
+signoff/ilium_track.toml`` ends SIGNOFF PASS. SFDR moved by 0.05 dB or less
+and settling by 0.001 mV or less, the headroom bench at slow_cold and
+1.26 V reads 55.2 mV against 68.4 mV (section 3.28), and every other figure
+is unchanged. The planted faults are all caught, signoff notes the
+transient fallback for the wake bench alone, and the drawn core's own
+configuration ends SIGNOFF OPEN on its settling row. The run took 64 min
+36 s on 8 cores, 63 min of it in the sign-off's spec check.

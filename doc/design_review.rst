@@ -458,12 +458,12 @@ listed in signoff/pending where they touch a row.
        transient fallback.
      - low
      - Each deck sets the sleep state by .nodeset (clock latch, phase nets,
-       bias gates, node G, hold nodes), and the operating point converges
-       directly at tt, slow and fast. At slow_cold no start converges, and
-       each deck says why the fallback's start cannot change its figure:
-       fallback starts 0.13 V apart moved the figures by less than 1 uV.
-     - signoff's fallback note is gone at tt, slow and fast; slow_cold is
-       listed in signoff/pending.
+       bias gates, the shifter line's PY, node G, hold nodes), and the
+       headroom deck its hold node, so gmin stepping converges at every
+       corner. The wake deck starts at zero supply from the fallback, every
+       node near 0 V, and says so.
+     - signoff prints its fallback note for the wake bench alone (design
+       notes, section 3.28).
 
 8 Review of the folded cascode
 ==============================
@@ -548,3 +548,10 @@ closed as given.
      - low
      - Range over the corners from the headroom bench, step position named.
      - README and datasheet pin and results tables.
+   * - E3
+     - The folded buffer's model read 3.81 dB off the transistors at tt.
+     - low
+     - Benches hold the core's 20 fF capacitors, step tables start from
+       settled levels, and the sampling instant follows the tone's previous
+       sample.
+     - model_agreement row at every corner.

@@ -45,7 +45,7 @@ The macro has the pins in the following table.
 |---|---|---|---|
 | VDD, VSS | supply | 1.14 V to 1.26 V | analog and logic supply, ground and substrate |
 | INP, INN | analog input | 0.30 V common mode, 0.8 Vpp differential | inputs, each driven through 100 ohm |
-| OUTP, OUTN | analog output | 0.52 V to 1.00 V, the lowest and highest output at the ends of the input range over the four corners at 1.14 V and 1.26 V (headroom bench, op_bottom_x_v and op_top_x_v, schematic, CI run on commit 785cade) | held outputs, 1 pF each |
+| OUTP, OUTN | analog output | 0.52 V to 1.00 V, the lowest and highest output at the ends of the input range over the four corners at 1.14 V and 1.26 V (headroom bench, op_bottom_x_v and op_top_x_v, schematic, CI run on commit b138202) | held outputs, 1 pF each |
 | CLK | logic input | VDD | 50 MHz sample clock, high to track, hold edge on the fall |
 | PD | logic input | VDD | power-down, active high, asynchronous |
 | IREF | analog input | 20 uA into the pin, which sits at 0.51 V to 0.81 V (operating-point print, schematic), source compliance at or below VDD | reference current, may stay on in sleep |
@@ -54,13 +54,13 @@ The macro has the pins in the following table.
 
 ## 3 Results
 
-The following table gives each row of the specification from the CI run on commit 785cade (`signoff run signoff/ilium_track.toml` in `make check`). The benches that hold the core (track_hold, settle, feedthrough, wake, pd_current) simulate the extracted core with bias and clock_phases as schematics, and signoff labels their rows "schematic" for that reason (signoff/pending, netlist_label). The benches that hold one buffer or one switch alone (headroom, fvf_loop, hold_noise) simulate the schematic. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C) and slow_cold (ss, 1.14 V, -40 C), and the two rows at 125 C take fast and typical transistors there as well. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum.
+The following table gives each row of the specification from the CI run on commit b138202 (`signoff run signoff/ilium_track.toml` in `make check`). The benches that hold the core (track_hold, settle, feedthrough, wake, pd_current) simulate the extracted core with bias and clock_phases as schematics, and signoff labels their rows "schematic" for that reason (signoff/pending, netlist_label). The benches that hold one buffer or one switch alone (headroom, fvf_loop, hold_noise) simulate the schematic. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C), fast (ff, 1.26 V, -40 C) and slow_cold (ss, 1.14 V, -40 C), and the two rows at 125 C take fast and typical transistors there as well. The datasheet, doc/datasheet.rst, gives every row with its minimum, typical and maximum.
 
 | Row | Limit | tt | Worst | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|
-| Held SNDR, typical alone | at least 50 dB | 76.4 dB | | extracted core | track_hold | met |
-| Held SNDR, every corner | at least 50 dB | 76.4 dB | 75.2 dB, slow | extracted core | track_hold | met |
-| SFDR at 24.21875 MHz | at least 62 dB | 76.4 dB | 75.2 dB, slow | extracted core | track_hold | met |
+| Held SNDR, typical alone | at least 50 dB | 76.3 dB | | extracted core | track_hold | met |
+| Held SNDR, every corner | at least 50 dB | 76.3 dB | 75.2 dB, slow | extracted core | track_hold | met |
+| SFDR at 24.21875 MHz | at least 62 dB | 76.3 dB | 75.2 dB, slow | extracted core | track_hold | met |
 | SFDR, fast transistors at 125 C | at least 62 dB | | 62.5 dB, ff, 1.26 V, 125 C | extracted core | track_hold | met |
 | SFDR, five mismatch samples | at least 62 dB | | 76.3 dB (least) | extracted core | track_hold | met |
 | Settling 8 ns after the hold edge, step 0.5 ns into the track phase | at most 0.4 mV | 0.106 mV | 0.285 mV, fast | extracted core | settle | met |
@@ -72,25 +72,24 @@ The following table gives each row of the specification from the CI run on commi
 | First sample after READY | at most 0.4 mV | 0.003 mV | 0.045 mV, slow | extracted core | wake | met |
 | Power-down current | at most 4 uA | | 3.08 uA, fast at 125 C | extracted core | pd_current | met |
 | Active current | at most 1.0 mA | 0.843 mA | | extracted core | track_hold | met |
-| Model against transistors | at most 3 dB | 1.18 dB | 3.48 dB, slow_cold | model | model | pending |
+| Model against transistors | at most 3 dB | 1.32 dB | 2.53 dB, slow | model | model | met |
 | Sequencer testbench, reset test | no failure, no unknown output | 0 failures, 0 unknown | | RTL | sequencer | met |
 | Sequencer flow, slow and fast | no violation, no negative slack | 0 violations, 11.46 ns setup, 0.140 ns hold | | routed | flow | met |
-| SFDR, stretch | at least 68 dB | 76.4 dB | 75.2 dB, slow | extracted core | track_hold | met (stretch) |
+| SFDR, stretch | at least 68 dB | 76.3 dB | 75.2 dB, slow | extracted core | track_hold | met (stretch) |
 | Hold-mode feedthrough, stretch | at most -66 dBc | -43.6 dBc | -42.9 dBc, fast | extracted core | feedthrough | not met (stretch) |
 
-The model bench runs its own whole-macro transistor run on the schematic cells, and the model is rebuilt from its equations in a later step. The drawn core (`signoff run signoff/track_hold_core.toml` in the same run) has zero DRC errors and an LVS match, and its own settling row is open only because bias and clock_phases are not drawn. Its area is 52,848 um2. The fold, its budgets and its attempts are recorded in doc/design_notes.rst, section 11.
+In that run `signoff run signoff/ilium_track.toml` ends SIGNOFF PASS, and `signoff run signoff/track_hold_core.toml` ends SIGNOFF OPEN on the core's own settling row. The model bench runs its own whole-macro transistor run on the schematic cells, and the model is rebuilt from its equations in a later step. The drawn core (`signoff run signoff/track_hold_core.toml` in the same run) has zero DRC errors and an LVS match, and its own settling row is open only because bias and clock_phases are not drawn. Its area is 52,848 um2. The fold, its budgets and its attempts are recorded in doc/design_notes.rst, section 11.
 
 The open items of signoff/pending are listed in the following table with their figures from the same run, unless the item names another.
 
 | Item | Figure and reason |
 |---|---|
-| model_agreement | 3.48 dB at slow_cold, where the aperture's rise at the top of the range sets the model's third harmonic; 1.18 dB at tt, 1.95 dB at slow, 0.25 dB at fast; the model is rebuilt in a later step |
 | track_hold_core settling | met in figure (0.285 mV at fast), open because bias and clock_phases around the core are schematics |
 | crossing_headroom | the sink at node Y inside triode at 125 C and 1.14 V with low R and C: -19.8 mV at ss (crossings record of design notes, section 11.6) and -5 mV at ff (design review H2) |
 | switch_leak_bottom, switch_sleep_paths | design review F7 and F8; the held output droops by about 11 uV/ns through the open switch at ff, 125 C and 1.26 V |
 | feedthrough_extracted | -43.6 dBc at tt on the extracted core, against the -66 dBc stretch aim |
 | m1_interdigitation | M1 of each side drawn in its own row and well |
-| fallback_slow_cold | at slow_cold track_hold, feedthrough and headroom at 1.26 V start from ngspice's transient fallback since the shifter line was widened, and wake at zero supply |
+| model_rebuild | the model is rebuilt from its equations, with benches of the switch alone and the buffer alone, in a later step |
 | settling_step_position | a step 3 ns into the track phase reads 0.56 mV at slow (schematic hand run, design notes, section 11.8), and the bench does not print the acquisition time |
 | netlist_label | tool: signoff labels benches with schematic bias and clocks "schematic" |
 
