@@ -447,7 +447,7 @@ def main():
     print(f"output_lag_ps = {1e12 * p.output_lag.mean():.1f}  # spread {1e12 * np.ptp(p.output_lag):.1f}, switch.sp")
     print(f"coupling_ratio = {p.coupling:.4f}  # switch.sp")
     share = -model.coupling_move(p, edge_lag.mean())
-    print(f"edge_lag_ps = {1e12 * edge_lag.mean():.1f}  # switch.sp, node X behind a ramp at the hold edge")
+    print(f"edge_lag_ps = {1e12 * edge_lag.mean():.1f}  # switch.sp, node X behind the tone at the hold edge")
     print(f"coupling_share_ps = {1e12 * share:.1f}  # model, that lag carried into the hold node")
     print(f"track_time_ns = {1e9 * p.track_time:.3f}  # switch.sp")
     print(f"buffer_gain = {p.gain:.4f}  # buffer.sp")

@@ -28,13 +28,15 @@ TABLES = ("hold_move", "held_error")
 @dataclass
 class Parameters:
     """One corner's figures from the block benches, in SI units. The aperture
-    is the instant at which the hold node, seen at the sampling instant, took
-    a ramp at the input, after the falling CLK crossing and without the lag of
-    the tracking RC. It holds the move of the floating node that follows the
-    buffer's lag behind the ramp. output_lag is the buffer output's error at
-    the sampling instant per unit of input slope at the hold edge. The step tables hold the buffer's error against its settled output, at the hold
-    edge and at the sampling instant, for a step from step_levels[i] (row) to
-    step_levels[j] (column) at the start of the track phase."""
+    is the instant after the falling CLK crossing at which the tracking RC
+    stops following the input, as seen at the sampling instant: it holds the
+    switch's turn-off, the move of the floating node that follows the
+    buffer's lag behind a moving input, and the switch's memory of the sample
+    before. output_lag is the buffer output's error at the sampling instant
+    per unit of input slope at the hold edge. The step tables hold the hold
+    node's move and the buffer's error against its settled output at the
+    sampling instant, for a step from step_levels[i] (row) to step_levels[j]
+    (column) at the start of the track phase."""
     temp_c:            float
     vdd:               float
     vcm:               float
