@@ -4,6 +4,7 @@
 
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -157,7 +158,7 @@ def test_bad_parameter_fails(tmp_path, change):
 
 
 # ------------------------------------------------------------------------------
-# Staircase of the model bench
+# Staircase and tone passes of the model bench
 # ------------------------------------------------------------------------------
 
 def model_bench():
@@ -220,7 +221,6 @@ CAPACITOR = r"^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)"
 
 
 def capacitors(path):
-    import re
     return [match.groups() for match in
             (re.match(CAPACITOR, line, re.IGNORECASE) for line in path.read_text().splitlines())
             if match]
